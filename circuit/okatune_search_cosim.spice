@@ -1,0 +1,42 @@
+* okatune_search through d_cosim under icarus; build the vvp with make first
+.subckt okatune_search_cosim clk por_n cmp code0 code1 code2 code3 code4 samp_a samp_b samp_vb strobe
++ cal_en soft_en load_en supply_en ready vdda vss
+
+* inputs read against half of vdda
+bhalf half vss v=0.5*v(vdda,vss)
+aread [%vd(clk half) %vd(por_n half) %vd(cmp half)] [dclk dpor dcmp] okatune_read
+.model okatune_read adc_bridge in_low=0 in_high=0 rise_delay=100p fall_delay=100p
+
+alogic [dclk dpor dcmp] [d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14] okatune_logic
+.model okatune_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/okatune_search.vvp"]
+
+* clock-to-output of a small cell at low supply
+adrive [d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14]
++ [c4 c3 c2 c1 c0 csa csb csvb cst ccal csoft cload csupply cready cspare] okatune_drive
+.model okatune_drive dac_bridge out_low=0 out_high=1 out_undef=0 t_rise=2n t_fall=2n
+
+* each output is a small cell's pull-up and pull-down of about 3 kohm on vdda
+xo0 c0 code0 vdda vss okatune_cell_output
+xo1 c1 code1 vdda vss okatune_cell_output
+xo2 c2 code2 vdda vss okatune_cell_output
+xo3 c3 code3 vdda vss okatune_cell_output
+xo4 c4 code4 vdda vss okatune_cell_output
+xo5 csa samp_a vdda vss okatune_cell_output
+xo6 csb samp_b vdda vss okatune_cell_output
+xo7 csvb samp_vb vdda vss okatune_cell_output
+xo8 cst strobe vdda vss okatune_cell_output
+xo9 ccal cal_en vdda vss okatune_cell_output
+xo10 csoft soft_en vdda vss okatune_cell_output
+xo11 cload load_en vdda vss okatune_cell_output
+xo12 csupply supply_en vdda vss okatune_cell_output
+xo13 cready ready vdda vss okatune_cell_output
+rspare cspare vss 1g
+.ends okatune_search_cosim
+
+.subckt okatune_cell_output control out vdda vss
+sup out vdda control vss okatune_pull_up
+sdown out vss vss control okatune_pull_down
+cout out vss 2f
+.model okatune_pull_up sw vt=0.5 vh=0 ron=3k roff=1g
+.model okatune_pull_down sw vt=-0.5 vh=0 ron=3k roff=1g
+.ends okatune_cell_output
