@@ -27,7 +27,8 @@ vprobe_n dn rfn 0
 rcmp rfp cm 1meg
 rcmn rfn cm 1meg
 vcm cm 0 0.5
-crest dp dn 2p
+* rest of the tank: the rectifier's 0.57 pF and the start-up varactor's 2.2 pF once biased (tt)
+crest dp dn 2.8p
 
 xbank rfp rfn g0 g1 g2 g3 g4 vdda 0 bank
 
@@ -88,7 +89,7 @@ foreach code 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15 16 17 18 19 20 21 2
   let cpf = imag(y)/(2*pi*990e6)*1e12
   let q = imag(y)/real(y)
   let q2r = 1/(1/287 + real(y))/(2*pi*990e6*2.2e-9)
-  let ctotal = cpf + 2.0
+  let ctotal = cpf + 2.8
   echo "c_pf_code$code = $&cpf"
   echo "q_code$code = $&q"
   if $code = 0

@@ -17,12 +17,15 @@ Okatune cold start from a carrier step at the nominal source
 save v(vout) v(vrect) v(ready) v(xdut.vdda) v(xdut.por_n) v(xdut.xboot.vboot) i(vprobe_aux)
 tran 20p 13u 0 20p
 
-* release and start-up time; a run that never gets there reports the run's length
+* release and start-up time, with the logic outputs read against half of vdda; a run that
+* never gets there reports the run's length
 let t_release = 13u
 let t_ready = 13u
 let t_rail = 13u
-meas tran t_release when v(xdut.por_n)=0.4 rise=1
-meas tran t_ready when v(ready)=0.4 rise=1
+let release_margin = v(xdut.por_n) - 0.5 * v(xdut.vdda)
+let ready_margin = v(ready) - 0.5 * v(xdut.vdda)
+meas tran t_release when release_margin=0.02 rise=1
+meas tran t_ready when ready_margin=0.02 rise=1
 meas tran t_rail when v(vout)=0.9 rise=1
 let t_done = t_ready
 if t_rail > t_ready

@@ -3,8 +3,8 @@
 .subckt okatune rfp rfn rectp rectn vrect vaux vout clk ready vss
 
 xbank rfp rfn g0 g1 g2 g3 g4 vdda vss bank
-xrectifier rectp rectn vrect vss rectifier
-xboot rectp rectn vdda supply_en vss boot
+xrectifier rectp rectn vrect vdda vss rectifier
+xboot rectp rectn vdda por_n supply_en vss boot
 xlimiter vaux vdda vss limiter
 xpor vdda por_n vss por
 xsampler vrect vout samp_a samp_b samp_vb strobe cmp vdda vss sampler

@@ -2,10 +2,16 @@
 .subckt okatune_search_cosim clk por_n cmp code0 code1 code2 code3 code4 samp_a samp_b samp_vb strobe
 + cal_en soft_en load_en supply_en ready vdda vss
 
-* inputs read against half of vdda
+* inputs read against half of vdda; 10 mV of hysteresis keeps a node resting at the
+* threshold from chattering, which stalls the transient
 bhalf half vss v=0.5*v(vdda,vss)
-aread [%vd(clk half) %vd(por_n half) %vd(cmp half)] [dclk dpor dcmp] okatune_read
-.model okatune_read adc_bridge in_low=0 in_high=0 rise_delay=100p fall_delay=100p
+aclk_in %vd(clk half) clk_clean okatune_threshold
+apor_in %vd(por_n half) por_clean okatune_threshold
+acmp_in %vd(cmp half) cmp_clean okatune_threshold
+.model okatune_threshold hyst(in_low=-0.005 in_high=0.005 hyst=0.01 out_lower_limit=0 out_upper_limit=1
++ input_domain=0.002 fraction=FALSE)
+aread [clk_clean por_clean cmp_clean] [dclk dpor dcmp] okatune_read
+.model okatune_read adc_bridge in_low=0.5 in_high=0.5 rise_delay=100p fall_delay=100p
 
 alogic [dclk dpor dcmp] [d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14] okatune_logic
 .model okatune_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/okatune_search.vvp"]

@@ -16,7 +16,9 @@ module okatune_search (
     output logic       ready
 );
 
-    localparam logic [4:0] RESET_CODE    = 5'd16;
+    // every bank switch stays open in reset, so the start-up varactor alone tunes the cold
+    // tank; the search starts from the middle code once released
+    localparam logic [4:0] START_CODE    = 5'd16;
     localparam int         SETTLE_CYCLES = 9;
     localparam int         CONNECT_LIMIT = 32;
 
@@ -63,9 +65,9 @@ module okatune_search (
             step      <= 4'd8;
             down      <= 1'b0;
             moved     <= 1'b0;
-            best      <= RESET_CODE;
+            best      <= START_CODE;
             best_in_b <= 1'b0;
-            code      <= RESET_CODE;
+            code      <= '0;
             samp_a    <= 1'b0;
             samp_b    <= 1'b0;
             samp_vb   <= 1'b0;
@@ -81,6 +83,7 @@ module okatune_search (
                 // settle under the calibration load, then hold the reset code in a
                 SETTLE: begin
                     cal_en <= 1'b1;
+                    code   <= START_CODE;
                     count  <= count + 6'd1;
                     samp_a <= (count == SETTLE_CYCLES - 3);
                     if (count == SETTLE_CYCLES - 1) begin

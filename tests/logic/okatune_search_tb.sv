@@ -77,7 +77,7 @@ module okatune_search_tb;
         por_n = 1'b0;
         #(3 * PERIOD);
         check_known("in reset");
-        if (code !== 5'd16 || cal_en || soft_en || load_en || supply_en || ready) begin
+        if (code !== 5'd0 || cal_en || soft_en || load_en || supply_en || ready) begin
             failures++;
             $display("case %0d: reset state wrong", index);
         end
