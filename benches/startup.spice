@@ -36,9 +36,14 @@ let ready_us = (t_done - 0.1u) * 1e6
 echo "t_release_us = $&t_release_us"
 echo "ready_us = $&ready_us"
 
-* rail, lowest vrect after release, and the macro's own current at the end
+* rail, lowest vrect after release (after the carrier step if there is none), and the
+* macro's own current at the end
 meas tran vout_v avg v(vout) from=12.5u to=13u
-meas tran vrect_min_v min v(vrect) from=$&t_release to=13u
+let t_after = t_release
+if t_after > 12.9u
+  let t_after = 0.1u
+end
+meas tran vrect_min_v min v(vrect) from=$&t_after to=13u
 meas tran vrect_max_v max v(vrect)
 meas tran vdda_max_v max v(xdut.vdda)
 meas tran vboot_max_v max v(xdut.xboot.vboot)

@@ -20,6 +20,41 @@ Diode-connected native devices do not rectify at 0.1 V
    (a ratio of about 5), so each stage gains little. Cross-coupled gate drive, which
    gives Vgs = -0.1 V in reverse (a ratio of about 57), replaced it.
 
+The cold tank was out of reach of any multiplier
+   Even with cross-coupled gate drive, 0.1 V leaves little to multiply. A start-up
+   varactor of native devices (gate on the tank, source and drain on a control node)
+   adds about 1.6 pF across the tank at zero bias and drops once its control node is
+   lifted after release, which raised the cold tank to 0.32 V at tt (0.42 V at ss_cold,
+   0.23 V at ff_hot).
+
+The bank's reset code over-tuned the cold tank
+   With code 16 as the reset value, bit 4 began to close as vdda rose past 0.5 V while
+   the varactor was still in, and vdda stalled near 0.50 V. The search now holds every
+   bank bit open until the reset releases and loads code 16 at the first clock edge.
+
+Native pump diodes need the longest channel
+   A native of L = 0.5 um passes only 8 times more at Vgs = +0.1 V than at -0.1 V; at
+   L = 0.9 um the ratio is 135. Every pump diode uses L = 0.9 um.
+
+Boot switch stalled at ss_cold
+   The depletion-native pull-up of the boot switch's gate stopped near 0.45 V from body
+   effect, leaving vboot at 1.04 V and vdda at 0.60 V. A long pfet pull-up was added in
+   parallel, the native pull-up shortened to L = 0.6 um and the switch widened.
+
+Start-up hold overshoot
+   At 1.5 V drive vboot reached 2.09 V at ss_cold within 20 ns, while small diodes that
+   set the clamp's gate were still charging it. Wider diodes and a 3 pF hold give
+   1.88 V.
+
+A kick capacitor on the clamp gate held the clamp on
+   A MIM from vboot to the shunt's gate kept the shunt on, because its 50 nA pull-down
+   cannot discharge it, and clamped vboot near 0.82 V. It was removed.
+
+Large varactor instances lose Q in the model
+   One 4000 um varactor showed Q 11 biased where 200 um instances showed Q 210, because
+   the model lumps substrate resistance per instance. The varactor is split into
+   instances of 300 um.
+
 A 287 ohm stand-in for the detuned tank was too pessimistic
    The first start-up bench fed the rectifier from 287 ohm, which limits the available
    power to about 4 uW at 0.1 V. With the real link the detuned tank is a stiff source:
@@ -49,6 +84,27 @@ Wider PMOS switches lose efficiency
 Shortest is not lowest
    nfet_01v8_lvt at L = 0.25 um passes 26 uA/um at Vgs = 0.7 V, against 4.8 uA/um at
    L = 0.15 um, so the rectifier's NMOS switches use L = 0.25 um.
+
+Bias below vss is needed at a cold start
+   With the PMOS bias floored at 0 V the stack never started, because every PMOS gate
+   must sit below vss before anything conducts. A small carrier detector on vdda pulls a
+   kick node down when the carrier appears, and MIMs throw the PMOS bias nodes about
+   0.5 V below vss. Two cross-coupled helper pumps then hold a rail above vrect and one
+   below vss.
+
+Gigaohm gate bias followed the common mode
+   Back-to-back diode pairs let the gates follow the inputs' common-mode rise through
+   their MIMs and stay off bias for milliseconds. MOS resistors of 50 to 500 kohm settle
+   them in about 200 ns.
+
+Bias feeds lifted floating rails
+   Feeds of tens of nA from vdda lifted the stack's undriven rails at the operating point
+   (v1 at 0.2 V, stack inverted). The feeds were cut to about 10 nA.
+
+Upper stages had no headroom
+   The NMOS bias of stages 3 and 4 sits above vdda, and stage 4 collapsed. A 0.5 pF MIM
+   from each bias node to its stage's lower rail carries the offset up as the stack
+   rises.
 
 Drivers and switches
 --------------------
@@ -87,6 +143,69 @@ Limiter clamped too high
 Limiter loop ringing
    Without compensation the phase margin was 15 to 22 degrees, with the shunt's gate
    pole near crossover. A 1 pF Miller MIM from vaux to the shunt gate gives 94 degrees.
+
+Reset release set by the wrong devices
+   Once the always-on pull-up was gone, the first reset's release was set mainly by its
+   pfets and spanned 0.706 to 0.985 V over the corners. The second design compares the
+   currents of two lvt diode stacks (a pair and a triple) through a mirror and a sink,
+   with MIM dividers that move the stack nodes in their DC ratios during a ramp. It
+   releases at 0.763, 0.830 and 0.851 V at tt, ss_cold and ff_hot on a 10 us ramp.
+
+Reset release depends on the ramp
+   The second reset releases about 0.1 V higher on a quasi-static ramp (0.862 V at tt)
+   than on the 10 us ramp, and in the whole receiver, where the start-up rectifier's
+   ramp flattens near the top, it released at 0.66 V. The ramp dividers, not the lvt
+   stacks, set the release on a ramp. This is open.
+
+No re-assert at tt and ss_cold
+   Node a floats at vdda on a falling ramp, because the sink carries well under 1 nA near
+   0.6 V and its cascode turns off. This is open.
+
+Sampler
+-------
+
+A greater-than sign in a control block is a redirection
+   ngspice wrote a file named 0.5 and every check in the sampler bench failed. The bench
+   uses gt, lt and ne.
+
+SR latch loaded the comparator unequally
+   A NAND latch loaded the two StrongARM outputs differently in its two states and
+   favoured the previous decision by more than 5 mV. Equal inverters into a NOR latch
+   replaced it.
+
+Unequal kickback
+   Only hold B's top plate went through a switch, so the latch's kickback landed
+   unequally. Hold A got an equal switch, and both top plates are driven from vrect while
+   strobe is high.
+
+The latch fired before the top plates settled
+   At 1.9 V the bootstrap needed about 4 ns, so the latch fired early. A wider follower
+   and 5 to 7 ns of strobe delay fixed it.
+
+Floating top plates drop when their switch opens
+   The drop of about 70 mV lets hold A leak up through its reset switch at ff_hot, which
+   gives two wrong decisions of eight there. This is open.
+
+Whole receiver
+--------------
+
+A logic input resting at its threshold stalled the transient
+   In the logic's ngspice view the inputs were read by an adc_bridge with no hysteresis.
+   A node resting at half of vdda made the bridge toggle at every step and the transient
+   stopped with a time step too small, at a clock edge. A hysteresis block of 10 mV now
+   precedes each bridge.
+
+The first reset released the search at once
+   With the first reset, por_n sat at about 0.6 of vdda from the start, so the logic left
+   reset at 0.2 us, closed bit 4 as vdda rose and stalled the start-up rectifier at
+   0.55 V.
+
+The start-up rectifier stalls in the receiver
+   In its own bench the start-up rectifier reaches 0.80 V in 1.34 us at tt. In the whole
+   receiver, with an ideal reset stand-in, vdda settled at 0.796 V and never released;
+   with the second reset it released at 0.66 V and fell to 0.42 V once code 16 closed
+   bit 4 with the varactor only partly biased. The main rectifier then never starts.
+   This is open and keeps main_function_typical unmet.
 
 Benches
 -------

@@ -27,7 +27,7 @@ module okatune_search_tb;
     int peak, width, distance;
     int unsigned lcg = 32'd7;
 
-    function automatic int peak_of(input int index);
+    function automatic int peak_code();
         int best = 0;
         for (int c = 1; c < 32; c++)
             if (response[c] > response[best] || best == 0) best = c;
@@ -95,7 +95,7 @@ module okatune_search_tb;
             $display("case %0d: no ready after %0d cycles", index, cycles);
         end else if (response[code] != response[want]) begin
             failures++;
-            $display("case %0d: code %0d, expected %0d (peak %0d)", index, code, want, peak_of(0));
+            $display("case %0d: code %0d, expected %0d (peak %0d)", index, code, want, peak_code());
         end else if (cycles > 9 + 32 + 34) begin
             failures++;
             $display("case %0d: %0d cycles", index, cycles);
