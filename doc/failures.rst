@@ -207,6 +207,16 @@ The start-up rectifier stalls in the receiver
    bit 4 with the varactor only partly biased. The main rectifier then never starts.
    This is open and keeps main_function_typical unmet.
 
+The second reset released at once at ss_cold in the receiver
+   On the start-up rectifier's fast first ramp the reset released 54 ns after the
+   carrier step at ss_cold, where its own bench (10 us ramp) shows no glitch. This is
+   open with the reset's ramp dependence.
+
+The overdrive transient stops at ss_cold
+   At 13 dB above the nominal source the ss_cold transient stops at 1.75 us with a time
+   step too small at the tank's probe. At tt and ff_hot the same bench runs through and
+   the receiver lifts vout to 1.76 V and 1.56 V. This is open.
+
 Benches
 -------
 
