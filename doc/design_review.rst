@@ -69,7 +69,9 @@ Findings of the first review
      - serious
      - One efficiency run a corner with a levelling loop in the bench, faults aimed at
        short benches, at most 9 whole-receiver runs.
-     - CPU time of the whole CI run, recorded in the README. Recorded in the README.
+     - CPU time of the whole CI run: 29 minutes 39 seconds on 8 cores and 229 CPU
+       minutes, with each whole-receiver transient near 27 CPU minutes against the
+       budget of 12 (the receiver has about 330 MOS devices against 250, listed).
    * - DR9
      - Bank one step short at ff_hot with the coil at -8%.
      - moderate

@@ -28,9 +28,9 @@ then connected and the search's clock stopped.
 This is a first cut: every block is a schematic with junction areas and estimated wire
 loads, nothing is drawn yet, and the whole receiver does not yet complete a cold start.
 Every figure below comes from the schematic, from the CI run of `make check` on commit
-ba721d5 (`signoff run signoff/okatune.toml`, corners tt, ss_cold and ff_hot); none comes
-from an extracted layout or from the model, which is not built yet. The startup bench's
-window for vrect_min_v was corrected after that run, which changes none of these figures.
+b0f1918 (`signoff run signoff/okatune.toml`, corners tt, ss_cold and ff_hot, verdict
+SIGNOFF OPEN); none comes from an extracted layout or from the model, which is not built
+yet.
 Open rows and their reasons are in signoff/pending.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
@@ -76,8 +76,8 @@ hold at most 1.40 V), so the reset, the search's sequence, the drivers and the s
 together on transistors at that power. Whether the climb found the best code there was not
 checked. The open work is the start-up at the nominal source.
 
-The CI run that produced these figures took 28 minutes 40 seconds on 8 cores, with
-222 CPU minutes in all, most of it in the nine whole-receiver transients (about 27 CPU
+The CI run that produced these figures took 29 minutes 39 seconds on 8 cores, with
+229 CPU minutes in all, most of it in the nine whole-receiver transients (about 27 CPU
 minutes each, against the plan's 12).
 
 
