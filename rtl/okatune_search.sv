@@ -33,7 +33,6 @@ module okatune_search (
     logic [5:0] count;
     logic [3:0] step;
     logic       down;
-    logic       moved;
     logic [4:0] best;
     logic       best_in_b;
     logic       gated_clk;
@@ -64,7 +63,6 @@ module okatune_search (
             count     <= '0;
             step      <= 4'd8;
             down      <= 1'b0;
-            moved     <= 1'b0;
             best      <= START_CODE;
             best_in_b <= 1'b0;
             code      <= '0;
@@ -80,7 +78,7 @@ module okatune_search (
         end else begin
             case (state)
 
-                // settle under the calibration load, then hold the reset code in a
+                // settle at the start code under the calibration load, then sample hold a
                 SETTLE: begin
                     cal_en <= 1'b1;
                     code   <= START_CODE;
