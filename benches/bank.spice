@@ -2,10 +2,9 @@ bank capacitance and q at 990 mhz for every code
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../circuit/bank.spice
 
-* the gates and vdda sit at 1.0 V because the search runs from vdda, not from the corner supply
+* the gates sit at 1.0 V because the search runs from vdda, not from the corner supply
 .param vgate=1.0
 
-vda vdda 0 {vgate}
 vg0 gs0 0 0
 vg1 gs1 0 0
 vg2 gs2 0 0
@@ -30,7 +29,7 @@ vcm cm 0 0.5
 * rest of the tank: the rectifier's 0.57 pF and the start-up varactor's 2.2 pF once biased (tt)
 crest dp dn 2.8p
 
-xbank rfp rfn g0 g1 g2 g3 g4 vdda 0 bank
+xbank rfp rfn g0 g1 g2 g3 g4 0 bank
 
 * one unit alone, floating nodes biased from the bench
 vug ug 0 {vgate}
@@ -48,7 +47,7 @@ xunit uinp un ua ub ug 0 bank_unit
 .control
 set qmin = 1000
 
-* unit on, then off with the gate low and the nodes at 1.0 V
+* unit on, then off with the gate and the floating nodes at vss
 ac lin 1 990e6 990e6
 let yu = i(vuprobe)/(v(uinp)-v(un))
 let cu_on = imag(yu)/(2*pi*990e6)
@@ -58,7 +57,7 @@ set cuon = "$&cu_on"
 echo "unit_on_ff = $&cu_on_ff"
 echo "unit_q = $&unit_q"
 alter vug dc=0
-alter vub dc=1.0
+alter vub dc=0
 ac lin 1 990e6 990e6
 let yu = i(vuprobe)/(v(uinp)-v(un))
 let cu_off = imag(yu)/(2*pi*990e6)

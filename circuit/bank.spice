@@ -6,7 +6,7 @@ xcb b rfn sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
 xsw a g b vss sky130_fd_pr__nfet_01v8_lvt w=120 l=0.15 ad=34.8 as=34.8 pd=240.58 ps=240.58
 .ends bank_unit
 
-.subckt bank rfp rfn g0 g1 g2 g3 g4 vdda vss
+.subckt bank rfp rfn g0 g1 g2 g3 g4 vss
 
 * fixed part, 5.66 pF, trim xcfix3 once the rectifier and boot input is known
 xcfix0 rfp rfn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -16,10 +16,7 @@ xcfix3 rfp rfn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * bit 0
 xu0_0 rfp rfn a0 b0 g0 vss bank_unit
-* above 300 kohm a unit while open, scaled with the unit count
-xpua0 a0 g0 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xpub0 b0 g0 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* about 30 uA a unit at 0.9 V, empties the nodes so the switch turns on
+* empties the floating nodes so the switch turns on
 xpd0 a0 g0 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * wire estimate
 cw_a0 a0 vss 2f
@@ -29,10 +26,7 @@ cw_g0 g0 vss 3f
 * bit 1
 xu1_0 rfp rfn a1 b1 g1 vss bank_unit
 xu1_1 rfp rfn a1 b1 g1 vss bank_unit
-* above 300 kohm a unit while open, scaled with the unit count
-xpua1 a1 g1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=2 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xpub1 b1 g1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=2 ad=0.244 as=0.244 pd=2.26 ps=2.26
-* about 30 uA a unit at 0.9 V, empties the nodes so the switch turns on
+* empties the floating nodes so the switch turns on
 xpd1 a1 g1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 * wire estimate
 cw_a1 a1 vss 4f
@@ -44,10 +38,7 @@ xu2_0 rfp rfn a2 b2 g2 vss bank_unit
 xu2_1 rfp rfn a2 b2 g2 vss bank_unit
 xu2_2 rfp rfn a2 b2 g2 vss bank_unit
 xu2_3 rfp rfn a2 b2 g2 vss bank_unit
-* above 300 kohm a unit while open, scaled with the unit count
-xpua2 a2 g2 vdda vdda sky130_fd_pr__pfet_01v8 w=1.68 l=2 ad=0.487 as=0.487 pd=3.94 ps=3.94
-xpub2 b2 g2 vdda vdda sky130_fd_pr__pfet_01v8 w=1.68 l=2 ad=0.487 as=0.487 pd=3.94 ps=3.94
-* about 30 uA a unit at 0.9 V, empties the nodes so the switch turns on
+* empties the floating nodes so the switch turns on
 xpd2 a2 g2 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 * wire estimate
 cw_a2 a2 vss 8f
@@ -63,10 +54,7 @@ xu3_4 rfp rfn a3 b3 g3 vss bank_unit
 xu3_5 rfp rfn a3 b3 g3 vss bank_unit
 xu3_6 rfp rfn a3 b3 g3 vss bank_unit
 xu3_7 rfp rfn a3 b3 g3 vss bank_unit
-* above 300 kohm a unit while open, scaled with the unit count
-xpua3 a3 g3 vdda vdda sky130_fd_pr__pfet_01v8 w=3.36 l=2 ad=0.974 as=0.974 pd=7.30 ps=7.30
-xpub3 b3 g3 vdda vdda sky130_fd_pr__pfet_01v8 w=3.36 l=2 ad=0.974 as=0.974 pd=7.30 ps=7.30
-* about 30 uA a unit at 0.9 V, empties the nodes so the switch turns on
+* empties the floating nodes so the switch turns on
 xpd3 a3 g3 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.30 ps=7.30
 * wire estimate
 cw_a3 a3 vss 16f
@@ -90,10 +78,7 @@ xu4_12 rfp rfn a4 b4 g4 vss bank_unit
 xu4_13 rfp rfn a4 b4 g4 vss bank_unit
 xu4_14 rfp rfn a4 b4 g4 vss bank_unit
 xu4_15 rfp rfn a4 b4 g4 vss bank_unit
-* above 300 kohm a unit while open, scaled with the unit count
-xpua4 a4 g4 vdda vdda sky130_fd_pr__pfet_01v8 w=6.72 l=2 ad=1.949 as=1.949 pd=14.02 ps=14.02
-xpub4 b4 g4 vdda vdda sky130_fd_pr__pfet_01v8 w=6.72 l=2 ad=1.949 as=1.949 pd=14.02 ps=14.02
-* about 30 uA a unit at 0.9 V, empties the nodes so the switch turns on
+* empties the floating nodes so the switch turns on
 xpd4 a4 g4 vss vss sky130_fd_pr__nfet_01v8_lvt w=6.72 l=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02
 * wire estimate
 cw_a4 a4 vss 32f
