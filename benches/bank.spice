@@ -26,8 +26,8 @@ vprobe_n dn rfn 0
 rcmp rfp cm 1meg
 rcmn rfn cm 1meg
 vcm cm 0 0.5
-* rest of the tank: the rectifier's 0.57 pF and the start-up varactor's 2.2 pF once biased (tt)
-crest dp dn 2.8p
+* rest of the tank: the rectifier's 0.6 pF and the start-up capacitance's residual of 2.7 pF (tt)
+crest dp dn 3.3p
 
 xbank rfp rfn g0 g1 g2 g3 g4 0 bank
 
@@ -43,6 +43,17 @@ rucm uinp ucm 1meg
 rucn un ucm 1meg
 vucm ucm 0 0.5
 xunit uinp un ua ub ug 0 bank_unit
+
+* one unit at the limiter's clamp amplitude, 0.6 V differential about vss as in the receiver;
+* its floating nodes rest on the switch's own junctions, with 1 Gohm for a dc path
+.param amp_large = 0.6
+vlp lp 0 dc 0 sin(0 {amp_large / 2} 990meg)
+vln ln 0 dc 0 sin(0 {-amp_large / 2} 990meg)
+vlprobe lp linp 0
+vlg lg 0 0
+rla la 0 1g
+rlb lb 0 1g
+xlarge linp ln la lb lg 0 bank_unit
 
 .control
 set qmin = 1000
@@ -88,7 +99,7 @@ foreach code 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15 16 17 18 19 20 21 2
   let cpf = imag(y)/(2*pi*990e6)*1e12
   let q = imag(y)/real(y)
   let q2r = 1/(1/287 + real(y))/(2*pi*990e6*2.2e-9)
-  let ctotal = cpf + 2.8
+  let ctotal = cpf + 3.3
   echo "c_pf_code$code = $&cpf"
   echo "q_code$code = $&q"
   if $code = 0
@@ -107,5 +118,38 @@ foreach code 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15 16 17 18 19 20 21 2
   end
 end
 echo "q2r_min = $qmin"
+
+* large signal: fundamental of the unit's current, on and then off, over ten carrier periods after 40
+foreach state 1 0
+  alter vlg dc=$state
+  tran 5p 51n 0 5p
+  let omega = 6.220353454107791e9
+  let vdiff = v(linp) - v(ln)
+  let ic = i(vlprobe)*cos(omega*time)
+  let is = i(vlprobe)*sin(omega*time)
+  let vc = vdiff*cos(omega*time)
+  let vs = vdiff*sin(omega*time)
+  meas tran icn integ ic from=40.404n to=50.505n
+  meas tran isn integ is from=40.404n to=50.505n
+  meas tran vcn integ vc from=40.404n to=50.505n
+  meas tran vsn integ vs from=40.404n to=50.505n
+  let vmag2 = vcn*vcn + vsn*vsn
+  let g = (icn*vcn + isn*vsn)/vmag2
+  let b = (icn*vsn - isn*vcn)/vmag2
+  let c_large = b/omega
+  let q_large = b/g
+  if $state = 1
+    let c_large_on = c_large
+    set c_on_large = "$&c_large"
+    echo "unit_q_large = $&q_large"
+  else
+    let c_large_off_ff = c_large*1e15
+    let off_ratio_large = c_large/$c_on_large
+    echo "unit_off_ff_large = $&c_large_off_ff"
+    echo "unit_off_ratio_large = $&off_ratio_large"
+    echo "unit_off_q_large = $&q_large"
+  end
+  destroy all
+end
 .endc
 .end

@@ -18,11 +18,11 @@ rcal cin cal 3k
 rsoft cin soft 3k
 rload cin load 3k
 rsup cin sup 3k
-xdrv c0 c1 c2 c3 c4 cal soft load sup g0 g1 g2 g3 g4 calg sg lg spg vrect vrect vdda 0 drivers
-xbank rfp rfn g0 g1 g2 g3 g4 vdda 0 bank
+xdrv c0 c1 c2 c3 c4 cal soft load sup g0 g1 g2 g3 g4 calg sg lg spg vrect vmax vdda 0 drivers
+xbank rfp rfn g0 g1 g2 g3 g4 0 bank
 rfp rfp 0 1meg
 rfn rfn 0 1meg
-xps vrect vout vrect vdda sg lg spg calg 0 power_switch
+xps vrect vout vrect vdda sg lg spg calg vdda vmax 0 power_switch
 rchip vout 0 40k
 cchip vout 0 50p
 
@@ -30,26 +30,26 @@ cchip vout 0 50p
 vdb vddb 0 pwl(0 0 100n 0 1.1u {vdd})
 vrb vrb 0 pwl(0 0 1.5u 0 2.5u {vdd})
 rbin bin 0 3k
-xdb bin bin bin bin bin bin bin bin bin gb0 gb1 gb2 gb3 gb4 calgb sgb lgb spgb vrb vrb vddb 0 drivers
+xdb bin bin bin bin bin bin bin bin bin gb0 gb1 gb2 gb3 gb4 calgb sgb lgb spgb vrb vmaxb vddb 0 drivers
 cgb0 gb0 0 0.2p
 cgb1 gb1 0 0.4p
 cgb2 gb2 0 0.8p
 cgb3 gb3 0 1.6p
 cgb4 gb4 0 3.2p
-xpsb vrb voutb vrb vddb sgb lgb spgb calgb 0 power_switch
+xpsb vrb voutb vrb vddb sgb lgb spgb calgb 0 vmaxb 0 power_switch
 rchipb voutb 0 40k
 cchipb voutb 0 50p
 
 * cold start, vrect and vaux first then vdda
 vdc vddc 0 pwl(0 0 1.5u 0 2.5u {vdd})
 vrcc vrcc 0 pwl(0 0 100n 0 1.1u {vdd})
-xdc bin bin bin bin bin bin bin bin bin gc0 gc1 gc2 gc3 gc4 calgc sgc lgc spgc vrcc vrcc vddc 0 drivers
+xdc bin bin bin bin bin bin bin bin bin gc0 gc1 gc2 gc3 gc4 calgc sgc lgc spgc vrcc vmaxc vddc 0 drivers
 cgc0 gc0 0 0.2p
 cgc1 gc1 0 0.4p
 cgc2 gc2 0 0.8p
 cgc3 gc3 0 1.6p
 cgc4 gc4 0 3.2p
-xpsc vrcc voutc vrcc vddc sgc lgc spgc calgc 0 power_switch
+xpsc vrcc voutc vrcc vddc sgc lgc spgc calgc 0 vmaxc 0 power_switch
 rchipc voutc 0 40k
 cchipc voutc 0 50p
 

@@ -15,7 +15,8 @@ Okatune overdrive: carrier step 13 dB above nominal into 100 kohm
 
 .control
 save v(vout) v(vrect) v(xdut.vdda) v(xdut.xboot.vboot)
-tran 20p 13u 0 20p
+* 25 points a carrier period, as in the startup bench
+tran 40p 12.1u 0 40p
 meas tran vout_max_v max v(vout)
 meas tran vrect_max_v max v(vrect)
 meas tran vdda_max_v max v(xdut.vdda)

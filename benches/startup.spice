@@ -1,4 +1,4 @@
-Okatune cold start from a carrier step at the nominal source
+Okatune cold start from a carrier step at the nominal source, then efficiency at -10 dBm
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../circuit/bank.spice
 .include ../circuit/rectifier.spice
@@ -13,42 +13,147 @@ Okatune cold start from a carrier step at the nominal source
 .param r_chip = 40k
 .include receiver.spice
 
-.control
-save v(vout) v(vrect) v(ready) v(xdut.vdda) v(xdut.por_n) v(xdut.xboot.vboot) i(vprobe_aux)
-tran 20p 13u 0 20p
+* levelling loop
+* 12 us after the carrier step the source is trimmed until -10 dBm enters the rectifiers; the
+* loop settles within 0.5 us and efficiency is taken over the 2 us after that
+.param t_level = 12.1u
+.param p_target = 100u
+bpower power 0 v = v(power_rect) + v(power_boot)
+rpower power power_filtered 1k
+cpower power_filtered 0 50p
+btrim 0 level_trim i = 3m * ({p_target} - v(power_filtered)) / {p_target} * (time > {t_level})
+ctrim level_trim 0 1n
 
-* release and start-up time, with the logic outputs read against half of vdda; a run that
-* never gets there reports the run's length
-let t_release = 13u
-let t_ready = 13u
-let t_rail = 13u
+.control
+save v(vout) v(vrect) v(ready) v(rfp) v(rfn) i(vprobe_aux) v(power) v(power_boot) v(power_filtered)
+save v(xdut.vdda) v(xdut.por_n) v(xdut.run) v(xdut.startup_off) v(xdut.soft_en)
+* 25 points a carrier period: at 50 the run takes about twice as long. The run pauses 4 us after
+* the carrier step, past run's budget at every corner, and goes on only if run has risen.
+stop when time > 4.1u
+tran 40p 14.6u 0 40p
+let t_run = 14.6u
+let run_margin = v(xdut.run) - 0.5 * v(xdut.vdda)
+meas tran t_run when run_margin=0.02 rise=1
+let cold_start = t_run lt 4.1u
+if cold_start
+  delete all
+  resume
+else
+  echo "run did not rise within 4 us of the carrier step, so the run stops there"
+end
+
+* events, each read against half of vdda; an event that never comes reads as the run's end
+let t_end = 14.6u
+if cold_start eq 0
+  let t_end = 4.1u
+end
+let t_release = t_end
+let t_first = t_end
+let t_soft = t_end
+let t_ready = t_end
+let t_rail = t_end
 let release_margin = v(xdut.por_n) - 0.5 * v(xdut.vdda)
+let first_margin = v(xdut.startup_off) - 0.5 * v(xdut.vdda)
+let soft_margin = v(xdut.soft_en) - 0.5 * v(xdut.vdda)
 let ready_margin = v(ready) - 0.5 * v(xdut.vdda)
 meas tran t_release when release_margin=0.02 rise=1
+meas tran t_first when first_margin=0.02 rise=1
+meas tran t_soft when soft_margin=0.02 rise=1
 meas tran t_ready when ready_margin=0.02 rise=1
 meas tran t_rail when v(vout)=0.9 rise=1
-let t_done = t_ready
-if t_rail > t_ready
-  let t_done = t_rail
-end
-let t_release_us = (t_release - 0.1u) * 1e6
-let ready_us = (t_done - 0.1u) * 1e6
-echo "t_release_us = $&t_release_us"
-echo "ready_us = $&ready_us"
+let reached = (t_ready lt 12.1u) and (t_rail lt 12.1u)
 
-* rail, lowest vrect after release (after the carrier step if there is none), and the
-* macro's own current at the end
-meas tran vout_v avg v(vout) from=12.5u to=13u
-let t_after = t_release
-if t_after > 12.9u
-  let t_after = 0.1u
+* release, run and the first edge
+let t_release_us = (t_release - 0.1u) * 1e6
+let t_run_us = (t_run - 0.1u) * 1e6
+let t_first_us = (t_first - 0.1u) * 1e6
+echo "t_release_us = $&t_release_us"
+echo "t_run_us = $&t_run_us"
+echo "t_first_us = $&t_first_us"
+let vdda_release_v = 0
+let vdda_first_v = 0
+meas tran vdda_release_v find v(xdut.vdda) at=$&t_release
+meas tran vdda_first_v find v(xdut.vdda) at=$&t_first
+echo "vdda_release_v = $&vdda_release_v"
+echo "vdda_first_v = $&vdda_first_v"
+
+* tank amplitude over 40 ns just before the first edge and 0.5 us after it
+let tank = v(rfp) - v(rfn)
+let t_before_a = t_first - 45n
+let t_before_b = t_first - 5n
+let t_after_a = t_first + 0.5u
+let t_after_b = t_first + 0.54u
+let tank_pp_before = 0
+let tank_pp_after = 0
+meas tran tank_pp_before pp tank from=$&t_before_a to=$&t_before_b
+meas tran tank_pp_after pp tank from=$&t_after_a to=$&t_after_b
+let tank_before_v = tank_pp_before / 2
+let tank_after_v = tank_pp_after / 2
+echo "tank_before_v = $&tank_before_v"
+echo "tank_after_v = $&tank_after_v"
+
+* lowest vdda and vrect from the first edge to ready
+let t_search_end = t_ready
+if t_search_end gt t_end - 0.1u
+  let t_search_end = t_end
 end
-meas tran vrect_min_v min v(vrect) from=$&t_after to=13u
+let vdda_min_search_v = 0
+let vrect_min_v = 0
+meas tran vdda_min_search_v min v(xdut.vdda) from=$&t_first to=$&t_search_end
+meas tran vrect_min_v min v(vrect) from=$&t_first to=$&t_search_end
+echo "vdda_min_search_v = $&vdda_min_search_v"
+echo "vrect_min_v = $&vrect_min_v"
 meas tran vrect_max_v max v(vrect)
 meas tran vdda_max_v max v(xdut.vdda)
-meas tran vboot_max_v max v(xdut.xboot.vboot)
-meas tran rail_current avg i(vprobe_aux) from=12.5u to=13u
-let rail_ua = rail_current * 1e6
-echo "rail_ua = $&rail_ua"
+
+if reached
+  * connect, rail, rail current and the start-up rectifier after ready, at the nominal source
+  let connect_us = (t_ready - t_soft) * 1e6
+  let t_done = t_ready
+  if t_rail gt t_ready
+    let t_done = t_rail
+  end
+  let ready_us = (t_done - 0.1u) * 1e6
+  let t_settled = t_ready + 0.3u
+  if t_settled gt 11.9u
+    let t_settled = 11.9u
+  end
+  meas tran vout_v avg v(vout) from=11.9u to=12.1u
+  meas tran rail_current avg i(vprobe_aux) from=$&t_settled to=12.1u
+  meas tran boot_power avg v(power_boot) from=$&t_settled to=12.1u
+  let rail_ua = rail_current * 1e6
+  let boot_after_uw = boot_power * 1e6
+  echo "connect_us = $&connect_us"
+  echo "ready_us = $&ready_us"
+  echo "vout_v = $&vout_v"
+  echo "rail_ua = $&rail_ua"
+  echo "boot_after_uw = $&boot_after_uw"
+
+  * efficiency over 2 us once levelled: the chip's energy counts what its 50 pF took on
+  let t_eta_a = 12.6u
+  let t_eta_b = 14.6u
+  let p_load = v(vout) * v(vout) / 40k
+  meas tran p_in avg v(power) from=$&t_eta_a to=$&t_eta_b
+  meas tran p_out_resistive avg p_load from=$&t_eta_a to=$&t_eta_b
+  meas tran vout_a find v(vout) at=$&t_eta_a
+  meas tran vout_b find v(vout) at=$&t_eta_b
+  let p_out = p_out_resistive + 0.5 * 50p * (vout_b * vout_b - vout_a * vout_a) / 2u
+  let eta_pct = 100 * p_out / p_in
+  let p_in_dbm = 10 * log10(p_in / 1m)
+  let level_error_db = p_in_dbm + 10
+  echo "eta_pct = $&eta_pct"
+  echo "p_in_dbm = $&p_in_dbm"
+  echo "level_error_db = $&level_error_db"
+else
+  * no ready or no rail within 12 us: these values fail their rows
+  echo "the receiver did not reach ready and a 0.9 V rail within 12 us of the carrier step"
+  let ready_us = (t_end - 0.1u) * 1e6 + 1
+  echo "ready_us = $&ready_us"
+  echo "vout_v = 0"
+  echo "rail_ua = 1000"
+  echo "boot_after_uw = 1000"
+  echo "connect_us = 1000"
+  echo "eta_pct = 0"
+end
 .endc
 .end

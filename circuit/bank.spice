@@ -8,11 +8,11 @@ xsw a g b vss sky130_fd_pr__nfet_01v8_lvt w=120 l=0.15 ad=34.8 as=34.8 pd=240.58
 
 .subckt bank rfp rfn g0 g1 g2 g3 g4 vss
 
-* fixed part, 5.66 pF, trim xcfix3 once the rectifier and boot input is known
+* fixed part, 3.77 pF, so that code 16 tunes the nominal coil at tt beside the rectifier's
+* 0.6 pF and the start-up capacitance's 2.7 pF residual
 xcfix0 rfp rfn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcfix1 rfp rfn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcfix2 rfp rfn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcfix3 rfp rfn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcfix2 rfp rfn sky130_fd_pr__cap_mim_m3_1 w=9.2 l=9.2
 
 * bit 0
 xu0_0 rfp rfn a0 b0 g0 vss bank_unit

@@ -1,5 +1,5 @@
 .subckt drivers code0 code1 code2 code3 code4 cal_en soft_en load_en supply_en g0 g1 g2 g3 g4
-+ cal_g soft_gate load_gate supply_gate vrect vaux vdda vss
++ cal_g soft_gate load_gate supply_gate vrect vmax vdda vss
 
 * bank gates
 * the two predrivers are skewed in opposite directions so that the output pair never
@@ -92,11 +92,6 @@ xprload load_x load_gate vrect vrect sky130_fd_pr__pfet_01v8 w=0.42 l=2.5 ad=0.1
 * holds load_x low while vrect rises with vdda still absent, so the gate follows vrect
 xcload load_x vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
-* higher of vaux and vdda
-* small, only gates and leakage hang on vmax
-xmaxa vmax vdda vaux vmax sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmaxb vmax vaux vdda vmax sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-
 * supply switch gate
 * input inverter, long pull-down for crossover
 xpisupply supply_b supply_en vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -110,6 +105,4 @@ xprsupply supply_x supply_gate vmax vmax sky130_fd_pr__pfet_01v8 w=0.42 l=2.5 ad
 * holds supply_x low while vmax rises with vdda still absent, so the gate follows vmax
 xcsupply supply_x vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
-* wire estimate
-cw_vmax vmax vss 5f
 .ends drivers

@@ -61,6 +61,41 @@ A 287 ohm stand-in for the detuned tank was too pessimistic
    it still gives 0.085 V into 100 ohm (36 uW). The benches now drive the blocks through
    the link itself.
 
+A start-up capacitance behind one control node was weak and lossy
+   Four 600 um native varactors in series through a shared control node gave a step of
+   only 0.70 pF with a residual Q of 70. Each group now reaches the far side of the tank
+   through an 11 pF MIM, which gives 3.3 pF of step from six instances with a residual Q
+   near 275 (tt). Lifting the control nodes also drags the tank's common mode, so the
+   removal takes 5 to 9 pC from vboot.
+
+The start-up capacitance follows its own corner, not the bank's
+   The native varactor's capacitance moves against the MIM corner, so the step at the
+   first edge is +0.43 bank units at tt but +3.69 at ss_cold and -2.61 at ff_hot. This is
+   open.
+
+A matched start-up capacitance over-tunes the cold tank
+   With the start-up capacitance equal to the code-16 step, the bank's fixed part was
+   about 1.9 pF too large and the cold tank sat near 0.15 V. The fixed part was cut from
+   5.66 to 3.77 pF, which gives 0.41 V on the cold tank at tt.
+
+A pump drive switch gated at vss conducted only on negative swings
+   The native switches that cut the pump's drive after ready starved the pump at a cold
+   start when their gates sat at vss (vdda 0.19 V at 3 us). Their gate now follows vboot,
+   with a 1 pF kick MIM, because the native pull-up alone stalled at 0.42 V from body
+   effect.
+
+A native boot switch of L = 0.5 um passed current backwards
+   It passed 22 uA from vdda into vboot at Vgs = 0 and Vsb = 1 V. At L = 0.9 um with its
+   gate on the cut node it passes 72 nA at tt, and 0.72 uA at ff_hot, which is open.
+
+The eight-stage native pump does not reach the release in time
+   With the cold tank at 0.41 V the pump brings a 10 pF hold against 1 Mohm to 0.80 V at
+   2.8 us (tt), and tops out at 0.81 V. Against the 20 pF and 2 uA of its bench it does not
+   reach 0.80 V at any corner, and from the worst cold tank it reaches 0.46 V at tt. A
+   diode-connected native stage gains little because the device passes almost as much at
+   Vgs = 0 in reverse as it does forward at the tank's amplitude. This is open and keeps
+   the receiver's cold start from finishing.
+
 Main rectifier
 --------------
 
@@ -106,6 +141,19 @@ Upper stages had no headroom
    from each bias node to its stage's lower rail carries the offset up as the stack
    rises.
 
+The start kick never fires when vdda rises under the carrier
+   The carrier detector assumed vdda before the carrier. In the receiver the carrier
+   comes first, so the detector's output stays low while vdda ramps, the kick node never
+   falls and the PMOS bias nodes never go below vss. With vdda ramped to 0.80 V under the
+   carrier the rectifier does not start at any corner. This is open.
+
+The NMOS bias feeds are far too slow for a ramped vdda
+   The 10 nA feeds (L = 20 um) must charge about 2.4 pF of gate coupling a stage, and nb1
+   was at 0.28 V after 3 us. The rectifier's earlier bench passed only because its
+   operating point settled the bias with vdda already up at time zero. A redesign with
+   pushes from vdda's rise onto the bias nodes started in 1.6 to 2.3 us but reached only
+   11% and collapsed with vdda at 1.2 V, so it was not adopted. This is open.
+
 Drivers and switches
 --------------------
 
@@ -123,6 +171,25 @@ Contention at 1.95 V
 Slow bank gate at ss_cold
    Bit 4's gate took 370 ns to rise at 0.9 V, about the whole settling window of a trial.
    Doubling its output PMOS brought it to 203 ns.
+
+The feed's comparator collapsed when vaux was low
+   The first comparator compared a diode on vaux against a device on vdda, both with
+   pfet thresholds near the supplies. At ss_cold with vaux at 0.6 V every node fell to
+   about 0.09 V and the switch closed, passing 1.5 uA from vdda back into vaux. The
+   comparator was turned round: a replica diode sits on vdda, and a common-gate device
+   from vaux can only pull the switch's inverter input up, so every node rests in the open
+   state when vaux is low (0.26 nA back at tt, 0.1 uA from vdda for the replica).
+
+The feed's current source ran in triode
+   A pfet mirror of L = 2 um gave only 1.6 uA with 0.2 V across it, because the pfet's
+   threshold took all the headroom. A wide mirror in weak inversion gives 8 uA with 0.1 V
+   across and 14 uA at most (tt).
+
+A 150 mV connect window showed the comparator's offset
+   A 94 fF kick capacitor for a 150 mV window attenuated the holds' signal to 0.78 and
+   the latch then decided every 5 mV case for hold a, which shows a systematic offset of
+   about 4 mV. The window stays at 50 mV, so connect ends by its 20-cycle watchdog. This
+   is open.
 
 Power-on reset and limiter
 --------------------------

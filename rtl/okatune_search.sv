@@ -3,6 +3,7 @@
 module okatune_search (
     input  logic       clk,
     input  logic       por_n,
+    input  logic       run,
     input  logic       cmp,
     output logic [4:0] code,
     output logic       samp_a,
@@ -13,14 +14,15 @@ module okatune_search (
     output logic       soft_en,
     output logic       load_en,
     output logic       supply_en,
+    output logic       startup_off,
     output logic       ready
 );
 
-    // every bank switch stays open in reset, so the start-up varactor alone tunes the cold
-    // tank; the search starts from the middle code once released
+    // every bank switch stays open in reset, so the start-up capacitance alone tunes the cold
+    // tank; the first edge closes code 16 and removes that capacitance together
     localparam logic [4:0] START_CODE    = 5'd16;
     localparam int         SETTLE_CYCLES = 9;
-    localparam int         CONNECT_LIMIT = 32;
+    localparam int         CONNECT_LIMIT = 20;
 
     typedef enum logic [2:0] {
         SETTLE,
@@ -36,6 +38,11 @@ module okatune_search (
     logic [4:0] best;
     logic       best_in_b;
     logic       gated_clk;
+    logic       search_rst_n;
+
+    // a fall of run before ready returns the search to its cold state; after ready only
+    // por_n restarts it
+    assign search_rst_n = por_n && (run || ready);
 
     // every trial stays inside 1 to 31, since the steps 8, 4, 2 and 1 from 16 cannot leave it
     logic [4:0] up_code;
@@ -53,37 +60,39 @@ module okatune_search (
 
     okatune_clock_gate clock_gate (
         .clk       (clk),
-        .enable    (state != DONE),
+        .enable    (run && state != DONE),
         .gated_clk (gated_clk)
     );
 
-    always_ff @(posedge gated_clk or negedge por_n) begin
-        if (!por_n) begin
-            state     <= SETTLE;
-            count     <= '0;
-            step      <= 4'd8;
-            down      <= 1'b0;
-            best      <= START_CODE;
-            best_in_b <= 1'b0;
-            code      <= '0;
-            samp_a    <= 1'b0;
-            samp_b    <= 1'b0;
-            samp_vb   <= 1'b0;
-            strobe    <= 1'b0;
-            cal_en    <= 1'b0;
-            soft_en   <= 1'b0;
-            load_en   <= 1'b0;
-            supply_en <= 1'b0;
-            ready     <= 1'b0;
+    always_ff @(posedge gated_clk or negedge search_rst_n) begin
+        if (!search_rst_n) begin
+            state       <= SETTLE;
+            count       <= '0;
+            step        <= 4'd8;
+            down        <= 1'b0;
+            best        <= START_CODE;
+            best_in_b   <= 1'b0;
+            code        <= '0;
+            samp_a      <= 1'b0;
+            samp_b      <= 1'b0;
+            samp_vb     <= 1'b0;
+            strobe      <= 1'b0;
+            cal_en      <= 1'b0;
+            soft_en     <= 1'b0;
+            load_en     <= 1'b0;
+            supply_en   <= 1'b0;
+            startup_off <= 1'b0;
+            ready       <= 1'b0;
         end else begin
             case (state)
 
                 // settle at the start code under the calibration load, then sample hold a
                 SETTLE: begin
-                    cal_en <= 1'b1;
-                    code   <= START_CODE;
-                    count  <= count + 6'd1;
-                    samp_a <= (count == SETTLE_CYCLES - 3);
+                    cal_en      <= 1'b1;
+                    startup_off <= 1'b1;
+                    code        <= START_CODE;
+                    count       <= count + 6'd1;
+                    samp_a      <= (count == SETTLE_CYCLES - 3);
                     if (count == SETTLE_CYCLES - 1) begin
                         state <= TRIAL;
                         count <= '0;
@@ -126,7 +135,8 @@ module okatune_search (
                     end
                 end
 
-                // vrect into a and vout into b together, strobe, judge every second edge
+                // vrect into a and vout into b together, strobe, judge every second edge;
+                // cmp is high once vout is within the sampler's window of vrect
                 CONNECT: begin
                     count   <= count + 6'd1;
                     samp_a  <= !count[0];

@@ -4,13 +4,15 @@ module okatune_search_tb;
 
     localparam real PERIOD = 125.0;
     localparam int  CASES  = 400;
+    localparam logic [4:0] START_CODE_TB = 5'd16;
 
     logic       clk = 1'b0;
     logic       por_n;
+    logic       run = 1'b0;
     logic       cmp = 1'b0;
     logic [4:0] code;
     logic       samp_a, samp_b, samp_vb, strobe;
-    logic       cal_en, soft_en, load_en, supply_en, ready;
+    logic       cal_en, soft_en, load_en, supply_en, startup_off, ready;
 
     okatune_search dut (.*);
 
@@ -61,28 +63,62 @@ module okatune_search_tb;
 
     // outputs must be known from the first edge after reset
     task automatic check_known(input string where);
-        if ((^{code, samp_a, samp_b, samp_vb, strobe, cal_en, soft_en, load_en, supply_en, ready}) === 1'bx) begin
+        if ((^{code, samp_a, samp_b, samp_vb, strobe, cal_en, soft_en, load_en, supply_en, startup_off,
+               ready}) === 1'bx) begin
             unknown_outputs++;
             if (unknown_outputs < 5)
                 $display("unknown output %s at %0t: %b", where, $time,
-                         {code, samp_a, samp_b, samp_vb, strobe, cal_en, soft_en, load_en, supply_en, ready});
+                         {code, samp_a, samp_b, samp_vb, strobe, cal_en, soft_en, load_en, supply_en,
+                          startup_off, ready});
+        end
+    endtask
+
+    task automatic check_cold(input int index, input string where);
+        if (code !== 5'd0 || cal_en || soft_en || load_en || supply_en || startup_off || ready) begin
+            failures++;
+            $display("case %0d: cold state wrong %s", index, where);
+        end
+    endtask
+
+    // the search must not move between the release of por_n and the rise of run
+    task automatic wait_for_run(input int index, input int cycles_before_run);
+        repeat (cycles_before_run) @(posedge clk);
+        #1 check_known("released, before run");
+        check_cold(index, "before run");
+        @(negedge clk) run = 1'b1;
+        @(posedge clk);
+        #1 if (code !== START_CODE_TB || !startup_off || !cal_en) begin
+            failures++;
+            $display("case %0d: first edge did not load code 16 and remove the start-up capacitance", index);
         end
     endtask
 
     task automatic run_case(input int index, input int vout_final);
         int cycles;
         int want;
+        int drop_at;
         vout_mv = 0;
         trials_seen = 0;
         por_n = 1'b0;
+        run = 1'b0;
         #(3 * PERIOD);
         check_known("in reset");
-        if (code !== 5'd0 || cal_en || soft_en || load_en || supply_en || ready) begin
-            failures++;
-            $display("case %0d: reset state wrong", index);
-        end
+        check_cold(index, "in reset");
         @(negedge clk) por_n = 1'b1;
-        cycles = 0;
+        wait_for_run(index, index % 4);
+
+        // every sixth case loses run once during the search and must start again cold
+        if (index % 6 == 1) begin
+            drop_at = 3 + (index % 37);
+            repeat (drop_at) @(posedge clk);
+            @(negedge clk) run = 1'b0;
+            #1 check_known("after a fall of run");
+            check_cold(index, "after a fall of run");
+            repeat (2) @(posedge clk);
+            #1 check_cold(index, "while run is low");
+            wait_for_run(index, 0);
+        end
+        cycles = 1;
         while (!ready && cycles < 200) begin
             @(posedge clk);
             #1 check_known("while searching");
@@ -96,16 +132,19 @@ module okatune_search_tb;
         end else if (response[code] != response[want]) begin
             failures++;
             $display("case %0d: code %0d, expected %0d (peak %0d)", index, code, want, peak_code());
-        end else if (cycles > 9 + 32 + 34) begin
+        end else if (cycles > 9 + 32 + 22) begin
             failures++;
             $display("case %0d: %0d cycles", index, cycles);
         end else if (!load_en || !supply_en || cal_en) begin
             failures++;
             $display("case %0d: switches wrong after ready", index);
         end
-        // the gated clock must hold every output once ready
-        repeat (5) @(posedge clk);
-        if (!ready || response[code] != response[want] || strobe || samp_a || samp_b || samp_vb) begin
+        // the gated clock must hold every output once ready, and run is no longer read
+        repeat (2) @(posedge clk);
+        @(negedge clk) run = 1'b0;
+        repeat (3) @(posedge clk);
+        if (!ready || response[code] != response[want] || strobe || samp_a || samp_b || samp_vb
+            || !startup_off) begin
             failures++;
             $display("case %0d: outputs moved after ready", index);
         end
