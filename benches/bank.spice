@@ -104,9 +104,11 @@ foreach code 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15 16 17 18 19 20 21 2
   echo "q_code$code = $&q"
   if $code = 0
     echo "c_code0_pf = $&ctotal"
+    set c_low = "$&ctotal"
   end
   if $code = 31
     echo "c_code31_pf = $&ctotal"
+    set c_high = "$&ctotal"
   end
   if $code > 11
     if $code < 17
@@ -118,6 +120,17 @@ foreach code 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15 16 17 18 19 20 21 2
   end
 end
 echo "q2r_min = $qmin"
+
+* coverage: the largest coil error, up and down alike, that some code tunes; the nominal coil
+* needs 11.75 pF, and a coil of L tunes with 11.75 pF times L nominal over L
+let c_nominal = 1/((2*pi*990e6)^2*2.2e-9)*1e12
+let cover_up = 100*(c_nominal/$c_low - 1)
+let cover_down = 100*(1 - c_nominal/$c_high)
+let coverage_pct = cover_up
+if cover_down lt cover_up
+  let coverage_pct = cover_down
+end
+echo "coverage_pct = $&coverage_pct"
 
 * large signal: fundamental of the unit's current, on and then off, over ten carrier periods after 40
 foreach state 1 0

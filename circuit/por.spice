@@ -11,13 +11,6 @@ xslow2 s1 s1 s2 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.2 ad=1.16 as=1.16 pd=8.5
 * same as xslow1, mirror input of the sinks
 xslow3 s2 s2 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* ramp dividers
-* the stacks alone lag a 10 us ramp by over 100 mV, so these capacitors move f1, s1 and s2 in the dc ratios
-* 160 fF, ratio set by f1 at 0.46 of vdda
-* 184 fF
-* 146 fF, ratios set by s1 at 0.61 and s2 at 0.28 of vdda
-* 168 fF
-* 190 fF
 
 * pull-up from the pair
 * two in series copy about half the pair current
@@ -28,20 +21,18 @@ xcopy2 q f1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.2 ad=0.122 as=0.122 p
 xmirror p p vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * twice xmirror
 xsource a p vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-* smallest capacitor, 2 fF
-* node p lags a fast ramp more at ss than the comparator does, and this capacitor holds it back by the same measure
 
 * pull-down from the triple
 * minimum size, keeps the wide sink drains off node a
 xcascode a vdda c vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* about 4.3 times xslow3, sets run near 1.0 V at tt
-xsink c s2 vss vss sky130_fd_pr__nfet_01v8_lvt w=17 l=0.2 ad=1.81 as=1.81 pd=13.1 ps=13.1
+* about 4.3 times xslow3, sets run's rise
+xsink c s2 vss vss sky130_fd_pr__nfet_01v8_lvt w=17 l=0.2 ad=4.93 as=4.93 pd=34.58 ps=34.58
 
 * hysteresis
 * minimum size switch, closed in reset
 xswitch c b h vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * an eighth of xsink, so run falls only a little below its rise
-xhyst h s2 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.2 ad=3.63 as=3.63 pd=25.6 ps=25.6
+xhyst h s2 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * output
 * minimum size, light load on node a

@@ -129,3 +129,167 @@ Cases of the second review
      - Not simulated yet. A carrier detector that resets the search on carrier loss,
        with benches of gaps during Settle, Climb, Connect and after ready, is listed as
        pending.
+
+Findings of the review of the first transistor cut and the start-up plan
+------------------------------------------------------------------------
+
+The first cut's cold start was run again with its nodes saved, and the plan was reviewed
+three more times (DR12 to DR34). The start-up is now planned as invariants, and the pieces
+below were built against them. The whole receiver does not yet complete a cold start: the
+start-up rectifier does not bring vdda to the release fast enough, and the main rectifier
+does not start with vdda rising under the carrier. Block results come from the clean-clone run of `.ci/run` on commit abf1106 and receiver results from `signoff sim` runs of the present commit, as the README's results table says.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 32 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, present result
+   * - DR12
+     - The start-up rectifier cannot lift vdda past 0.66 V against vdda's load in reset.
+     - serious
+     - vdda ledger (doc/vdda_ledger.rst) with the reset-state loads; the boot bench loads
+       vdda with 20 pF and 2 uA. The bank's floating nodes no longer have pull-ups on
+       vdda.
+     - boot bench (boot_release): not met, no release within its 3 us at any corner; without the pump's drive switches it reaches 0.80 V at 1.82 us (tt). In the receiver at tt vdda reaches 0.749 V in 4 us.
+   * - DR13
+     - The housekeeping does not work at the release voltage.
+     - serious
+     - A second threshold, run, holds the search's clock; the search's reset is por_n and
+       (run or ready). Replaced in level by DR29.
+     - logic bench (run held low, run lost during the search, run ignored after ready):
+       met. por bench (run_rise, run_fall, run_hysteresis): not met, run rises at 0.947, 1.119 and 0.889 V and falls at 0.80 V at tt.
+   * - DR14
+     - The tank's tuning is not held across the release.
+     - serious
+     - The start-up capacitance is removed by the search output startup_off in the same
+       edge that closes code 16, with its charge drawn from vboot. The bank's fixed part
+       was cut to 3.77 pF so that code 16 tunes the nominal coil beside the new residual.
+     - boot_clamp bench (boot_step): 0.43 units at tt, met there; 3.69 and -2.61 units at ss_cold and ff_hot, not met.
+   * - DR15
+     - The reset's release depends on the supply's rise, and it does not re-assert.
+     - serious
+     - Not fixed yet: a DC-set release without capacitive dividers. The reset bench now
+       has the quasi-static ramp and the receiver-like rise as cases.
+     - por bench (por_release_slow, por_release_shaped, por_reassert, por_glitch):
+       not met; the quasi-static release is 0.598 V at ss_cold, and there is no re-assert at tt
+       and ss_cold. A DC-set design needs a flat reference (doc/failures.rst).
+   * - DR16
+     - The start-up rectifier keeps drawing power after ready.
+     - serious
+     - off removes the pump's drive through native switches behind MIMs and stands the
+       pump's chain on off.
+     - boot_clamp bench (boot_power_off) 3.2 to 3.8 uW, not met; startup (startup_boot_power) not
+       reached.
+   * - DR17
+     - CI does not fit a 2-core machine.
+     - serious
+     - Efficiency from the startup bench with a levelling loop; the efficiency bench is
+       gone; receiver benches at 25 points a carrier period; the startup bench stops 4 us
+       after the carrier step when run has not risen.
+     - CPU time in the README: about 330 CPU minutes, not met.
+   * - DR18
+     - The rectifier's input resistance is far above the plan's.
+     - moderate
+     - Not resized: the rectifier bench now ramps vdda under the carrier, where the
+       present rectifier does not start.
+     - rectifier bench (p, rin_ohm, eta_pct, t_start_us): not met at any corner.
+   * - DR19
+     - Native devices outside the specification's device list.
+     - moderate
+     - nfet_03v3_nvt in the start-up rectifier alone, listed in the README.
+     - README's device note.
+   * - DR20
+     - The search logic's supply current is not represented.
+     - moderate
+     - A labelled estimate in the logic's ngspice view loads vdda: 0.65 pF switched at
+       8 MHz while run is high and ready low, from the kit's Liberty.
+     - startup (vdda_min_search_v): not reached.
+   * - DR21
+     - The start-up capacitance's residual loads the tank after release.
+     - serious
+     - Varactor groups coupled through 11 pF MIMs keep the residual's Q high.
+     - boot_clamp bench (boot_residual_q): 272 to 278, met.
+   * - DR22
+     - A run that never reached ready still prints a passing rail current.
+     - moderate
+     - The startup bench prints the rail, rail current, connect time, start-up power and
+       efficiency only from a run that reached ready and a 0.9 V rail within 12 us, and
+       otherwise values that fail their rows, with the reason in the log.
+     - startup at every corner: met, the bench prints failing values at every corner, where no run reaches ready.
+   * - DR23
+     - run sits above the start-up hold's clamp.
+     - serious
+     - vboot's clamp is set near 1.6 V and keeps only its 1.95 V ceiling under overdrive
+       (DR29). It is a diode stack driving a shunt, not a reference with gain.
+     - boot_clamp bench (boot_clamp): 1.82 to 1.93 V at 1.5 V drive, met.
+   * - DR24
+     - The vdda ledger cannot close with the first cut's bank bias and hold.
+     - serious
+     - Opening a bit draws no plate charge: the floating nodes rest at vss on the
+       switch's own junctions. The hold is 20 pF and the boot switch is one-way.
+     - bank bench (bank_off_ratio_large, bank_unit_q_large): met at every corner;
+       ledger in doc/vdda_ledger.rst.
+   * - DR25
+     - The connect criterion cannot be met, so connect always ends by its watchdog.
+     - serious
+     - Watchdog cut to 20 cycles. The 150 mV window is not built: a 94 fF kick showed
+       the comparator's systematic offset, so the window stays at 50 mV.
+     - logic bench (watchdog): met. startup (startup_connect): not reached.
+   * - DR26
+     - With the coil at +8% or -8% the cold tank cannot reach run.
+     - serious
+     - The start-up capacitance matches code 16 at tt; the boot bench has the worst cold
+       tank as a case.
+     - boot bench (boot_cold_run): not met, vdda reaches 0.46 V at tt by 10 us.
+   * - DR27
+     - A carrier gap or brown-out during the search freezes it.
+     - serious
+     - The search's reset is por_n and (run or ready).
+     - logic bench (run lost during the search restarts it cold): met. The carrier-gap
+       target is not built yet.
+   * - DR28
+     - ff_hot was missing from the efficiency and rail budgets.
+     - moderate
+     - rectifier_rail row (0.93 V at the nominal source) at every corner.
+     - rectifier bench: not met.
+   * - DR29
+     - run at 1.35 V is out of reach of both supplies at start-up.
+     - serious
+     - run rises between 1.00 and 1.20 V; a feed from vaux into vdda, enabled by por_n
+       and closed only while vaux leads vdda, lifts vdda from the release to run.
+     - power_switch bench (feed_current, feed_reverse): met at every corner. startup
+       (startup_run_time): not reached.
+   * - DR30
+     - With the coil at +8% or -8%, only the start-up rectifier can reach run.
+     - serious
+     - As DR26.
+     - boot bench (boot_cold_run): not met.
+   * - DR31
+     - Neither way of feeding vdda during the search closes its ledger.
+     - serious
+     - The feed is current-limited and one-way; the ledger in doc/vdda_ledger.rst shows
+       that the hold alone does not close it.
+     - ledger; startup (vdda_min_search_v): not reached.
+   * - DR32
+     - The supply switch cannot close between the release and run.
+     - serious
+     - The feed has its own control: enabled by por_n, opened by the strong switch's gate
+       after ready, and closed only while vaux leads vdda by about 60 mV.
+     - power_switch bench (feed_reverse): at most 2.3 nA back into vaux, met.
+   * - DR33
+     - The cycle counts overrun 12 us at ss_cold and ff_hot.
+     - serious
+     - The budget counts the search from the first edge; run within 2.6 us at tt and
+       3.6 us at the other corners.
+     - startup (startup_run_time_typical, startup_run_time): not reached.
+   * - DR34
+     - Connect at ss_cold, the removal's charge, the rectifier's start order, a mid-climb
+       gap.
+     - moderate
+     - Soft switch widened to 2.8 um; removal charge from vboot in the ledger; rectifier
+       bench ramps vdda under the carrier; the carrier detector is not built.
+     - power_switch bench (soft_switch_current at ss_cold): 26.4 uA, met.

@@ -96,6 +96,14 @@ The eight-stage native pump does not reach the release in time
    Vgs = 0 in reverse as it does forward at the tank's amplitude. This is open and keeps
    the receiver's cold start from finishing.
 
+The pump's drive switches cost the cold start
+   With the switches and MIMs that cut the pump's drive taken out, so that the pump's
+   capacitors hang on the tank directly, the same block reached 0.80 V at 1.82 us against
+   the bench's 20 pF and 2 uA, and at 1.13 us against 10 pF and 1 Mohm, topping out at 0.93
+   and 1.07 V within 3 us (boot bench, nominal case only, tt). The drive cut is what keeps
+   the pump's power after ready at 0.6 uW, so the cut needs a form that conducts at zero
+   bias without a series native switch. This is open.
+
 Main rectifier
 --------------
 
@@ -228,6 +236,16 @@ No re-assert at tt and ss_cold
    Node a floats at vdda on a falling ramp, because the sink carries well under 1 nA near
    0.6 V and its cascode turns off. This is open.
 
+A DC-set release needs a flat reference that the device list does not allow here
+   A detector that compares an lvt diode pair's current with the current of the kit's 5 V
+   native device at Vgs = 0 released at 0.795, 0.845 and 0.801 V on the 10 us ramp, re-
+   asserted 130 to 240 mV lower and gave run at 1.10 to 1.17 V rising and 1.03 to 1.09 V
+   falling (schematic, tt, ss_cold and ff_hot), with 24 devices. The native is allowed in
+   the start-up rectifier alone, so that design was not taken. Without a flat reference,
+   lvt stacks in weak inversion moved the trip point by -67 mV at ss and +121 mV at ff.
+   The reset keeps its ramp dividers, and run has a second detector of the same kind, which
+   misses its thresholds (listed).
+
 Sampler
 -------
 
@@ -274,6 +292,26 @@ The start-up rectifier stalls in the receiver
    bit 4 with the varactor only partly biased. The main rectifier then never starts.
    This is open and keeps main_function_typical unmet.
 
+The receiver's cold start stalls before the release
+   A copy of the startup deck at tt, run to 7 us at 25 points a carrier period with vdda,
+   vboot, vrect, por_n, run, startup_off, cal_en, the bit-4 gate and the tank saved, showed
+   the tank at 0.30 to 0.35 V with the start-up capacitance in, vboot leading vdda by about
+   0.2 V, and vdda rising slowly to 0.32, 0.49, 0.60, 0.68 and 0.77 V at 1, 2, 3, 4 and
+   7 us against its 20 pF hold. por_n crossed half of vdda at 5.19 us with vdda at 0.733 V,
+   so the release is far past its 1.5 us budget. vrect stayed below 0.06 V, because the main
+   rectifier does not start with vdda rising under the carrier, so the feed from vaux never
+   conducts and run can never be reached. startup_off, cal_en and the bank's gates stayed
+   low, as they must while the search is held. run's detector rose above half of vdda from
+   1.39 to 1.59 us with vdda near 0.43 V, a glitch like por_n's; the search ignores it
+   before the release, and the startup bench counts run only after the release. This is
+   open.
+
+The rail passes 1.95 V under overdrive at tt
+   At 13 dB above the nominal source the receiver connects the chip at tt and ff_hot, but at
+   tt vrect reaches 2.11 V, vdda 1.97 V and the rail 2.10 V against 1.95 V (overdrive bench,
+   40 ps steps; 1.06 V at ff_hot). At ss_cold ready never rises. Its waveform has not been
+   read yet. This is open.
+
 The second reset released at once at ss_cold in the receiver
    On the start-up rectifier's fast first ramp the reset released 54 ns after the
    carrier step at ss_cold, where its own bench (10 us ramp) shows no glitch. This is
@@ -294,3 +332,17 @@ A bench capacitor behind the current probe
 Vectors made by let vanish after the next analysis
    The bank bench lost its per-code results between runs; it now loops with foreach and
    keeps values in set variables.
+
+A coarse time step damps a detuned tank
+   At 50 ps the boot bench's cold case gave a vdda 40% lower at 10 us than at 20 ps, so the
+   boot and startup benches step at 20 ps (50 points a carrier period). The overdrive bench
+   steps at 40 ps, since its figure is the clamps' level, and at 20 ps it takes about twice
+   as long.
+
+A time-out turns a figure into no figure
+   Under load from other runs the receiver benches of the first clean-clone run were still
+   going after 44 minutes, and the rectifier bench passed its 20-minute limit. A time-out
+   voids every figure of the run, so the rows' outcome depended on the machine's load. The
+   startup bench now stops 4 us after the carrier step unless run has risen after the
+   release and the main rectifier has started, and the receiver and rectifier benches have
+   limits of 110 and 60 minutes.

@@ -5,7 +5,8 @@ vdda is the housekeeping rail. It powers the reset, the search logic, the sample
 bank drivers from the carrier step until ready, when the supply switch joins it to the chip's
 rail. This ledger lists every load on vdda in that interval and every source that refills it,
 and checks the hold against the worst climb. Figures are from schematic simulations at tt
-unless a corner is named, and each names the bench that made it.
+unless a corner is named, and each names the bench that made it. The ledger does not close
+yet, as the last section shows.
 
 Sources
 -------
@@ -17,7 +18,9 @@ Sources
    * - Source
      - Delivery
    * - Start-up rectifier through the boot switch
-     - SOURCE_BOOT
+     - About 0.1 uA into vdda held at 1.0 V and nothing at 1.1 V with the tank at 0.45 V
+       differential, and nothing at 0.35 V (boot_clamp deck, changed by hand to hold vdda).
+       It is credited with nothing during the search.
    * - Feed from vaux
      - Current-limited one-way switch, enabled by por_n and closed only while vaux leads
        vdda by about 60 mV. 10.8 uA at vaux 1.2 V and vdda 1.0 V, 8.3 uA at ss_cold and
@@ -44,15 +47,15 @@ Steady loads
    * - Search logic, held (run low or ready high)
      - 0.13 uA at 1.1 V
      - Clock input only, 15 fF at 8 MHz, plus 2 nA of leakage
-   * - Reset
-     - POR_CURRENT
+   * - Reset, with run's detector
+     - 0.13 uA at 1.0 V
      - por bench, idd_na
    * - Feed comparator and reference
      - about 0.3 uA from vdda
      - power_switch bench (feed_reverse_na case)
    * - Rectifier bias
-     - RECT_CURRENT
-     - rectifier bench
+     - 11 nA before the carrier
+     - rectifier bench, idda_off_na
    * - Bank
      - none
      - The floating nodes of an open unit rest at vss on the switch's own junctions, so
@@ -66,10 +69,23 @@ every sequence of trial outcomes of the climb, the largest total charge for clos
 20.1 pC, for the codes 16, 24, 8, 20, 12, 18, 14, 17, 15 and back to 16, with at most 3.1 pC
 in one step (code 8 to code 20). The first edge closes code 16 (2.5 pC). The sampler's strobes
 take about 0.1 pC each, 30 strobes over a search. The start-up capacitance is removed at the
-first edge with charge from vboot, not vdda (SOURCE_REMOVAL).
+first edge with charge from vboot, not vdda: 7.0 pC in 49 ns, which takes vboot from 0.97 to
+0.76 V (boot_clamp bench at tt).
 
 Hold inequality
 ---------------
 
 The hold C must satisfy (h - 50 mV) C >= Q(first edge to ready) - Q(sources), where h is the
-margin from vdda at the first edge to run's lower threshold. HOLD_CHECK
+margin from vdda at the first edge to run's lower threshold. Over the worst climb the
+charges are 20.1 pC for the bank's gates, 44 pC for the logic's estimate (5.7 uA for
+7.75 us), 3 pC for the strobes and 3.4 pC for the steady loads, 71 pC in all. With the 40 kohm
+calibration load vrect sits near 1.0 V at tt, below vdda, so the feed delivers nothing
+during the search and the start-up rectifier delivers nothing at 1.0 V. The 20 pF hold would
+need h of 3.6 V, so the inequality fails by a factor of more than ten.
+
+Two changes would close it, and neither is built yet. A lighter calibration load keeps vrect
+about 0.1 V above vdda, so that the feed carries the logic's steady current (it gives 8 uA
+with 0.1 V across it at tt) at a load that does not depend on the trial's code. The bank's
+gate charge, the one charge that does depend on the code, can be drawn from vboot through
+drivers on the higher of vboot and vdda, once the start-up rectifier can supply the 2.6 uA
+that the gates need on average over a climb; the present one cannot.

@@ -15,71 +15,91 @@ then connected and the search's clock stopped.
                          |                                                     +--- sampler + StrongARM ---> cmp
                          |                                                     +--- soft and strong switch ---> vout
                          |                             vaux (= vrect) ---------+--- limiter, calibration load
-                         |                                                     +--- supply switch --+
-                         +--- start-up rectifier and varactor (boot) ---> boot switch ------------+--> vdda
-                                                                                                  |
-                      vdda powers: por (por_n), search logic, sampler, comparator, drivers
- clk, por_n, cmp ---> search logic ---> code, samp_a, samp_b, samp_vb, strobe, cal_en,
-                                        soft_en, load_en, supply_en, ready
+                         |                                                     +--- feed, supply switch -+
+            bootp/bootn -+--- start-up rectifier and capacitance (boot) ---> boot switch ---------------+--> vdda
+                                                                                                       |
+                      vdda powers: por (por_n, run), search logic, sampler, comparator, drivers
+ clk, por_n, run, cmp ---> search logic ---> code, samp_a, samp_b, samp_vb, strobe, cal_en,
+                                             soft_en, load_en, supply_en, startup_off, ready
 ```
 
 ## Results
 
-This is a first cut: every block is a schematic with junction areas and estimated wire
-loads, nothing is drawn yet, and the whole receiver does not yet complete a cold start.
-Every figure below comes from the schematic, from the CI run of `make check` on commit
-b0f1918 (`signoff run signoff/okatune.toml`, corners tt, ss_cold and ff_hot, verdict
-SIGNOFF OPEN); none comes from an extracted layout or from the model, which is not built
-yet.
-Open rows and their reasons are in signoff/pending.
+The receiver does not yet complete a cold start at the nominal source, so its main rows are
+open. Every block is a schematic with junction areas and estimated wire loads; nothing is
+drawn and the model is not built, so no figure comes from an extracted layout or the model.
+Block figures come from the clean-clone run of `.ci/run` on commit abf1106
+(`signoff run` of every configuration, corners tt, ss_cold and ff_hot); the block benches are
+unchanged since, except that the bank bench now also prints its coverage and run's detector
+in the reset block has corrected junction areas (its figures below come from `signoff sim` of
+this commit). Receiver figures come from `signoff sim` runs of the startup and overdrive
+benches of this commit at each corner, because the startup bench changed after that run. Open rows and their reasons are in
+signoff/pending.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| main_function_typical | at least 0.9 V | 0.000 | | | open |
-| main_function | at least 0.9 V | 0.000 | 0.000 | 0.001 | open |
-| startup_time | at most 12 us | no rail in the 12.9 us run | no rail | no rail | open |
-| rail_current | at most 4 uA | -0.02 | | | met only because the chip is never connected |
-| overdrive | at most 1.95 V | 1.76 | run stopped at 1.75 us | 1.56 | open at ss_cold |
-| efficiency | at least 22% | 0.0 | 0.0 | 0.0 | open (no rail, so no levelling) |
-| por_release | 0.70 to 0.90 V | 0.763 | 0.830 | 0.851 | met |
-| limiter_stability | at least 45 deg | 94.1 | 94.0 | 93.6 | met |
-| logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | | | met (400 cases) |
-| detuning, model_agreement | model | | | | model not built |
-| logic_setup_slack, logic_hold_slack, logic_violations | flow | | | | flow not built |
+| main_function_typical, main_function | at least 0.9 V | no rail | no rail | no rail | open |
+| startup_time | at most 12 us | no ready | no ready | no ready | open |
+| rail_current, efficiency | at most 4 uA, at least 22% | not reached | not reached | not reached | open |
+| highest vdda in the first 4 us | (release at 0.70 to 0.90 V within 1.5 us) | 0.749 V | 0.478 V | 0.729 V | open, no release |
+| highest vrect in the first 4 us | | 0.042 V | 0.012 V | 0.136 V | main rectifier not started |
+| overdrive | at most 1.95 V | 2.10 | no ready | 1.06 | open |
+
+Without a release within 4 us the startup bench stops there and prints failing values for
+every later figure, with the reason in its log. At 13 dB above the nominal source the receiver
+gets through its cold start at tt and ff_hot and connects the chip, but at tt vrect reaches
+2.11 V, vdda 1.97 V and the rail 2.10 V; at ss_cold ready never rises, so the bench prints a
+failing value for the rail. A longer copy of the startup deck at tt
+(25 points a carrier period, run to 7 us with its nodes saved) released at 5.19 us with vdda at
+0.733 V, and vrect stayed below 0.06 V throughout (doc/failures.rst).
 
 The plan's block budgets are held as rows of the project's own:
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| bank_unit_q | at least 30 | 49.3 | 41.2 | 55.5 | met |
-| bank_off_ratio | at most 0.30 | 0.130 | 0.124 | 0.135 | met |
-| bank_range_low (code 0) | at most 10.88 pF | | 10.30 | | met |
-| bank_range_high (code 31) | at least 12.77 pF | | | 14.62 | met |
-| rectifier_efficiency | at least 30% | 35.5 | 34.0 | 22.0 | open at ff_hot |
-| rectifier_stage_conducts (0.4 V) | at most 3000 ohm | 1758 | 2629 | 1183 | met |
-| boot_release | at most 2 us | 1.34 | 1.27 | no release | open at ff_hot |
-| boot_clamp (0.45 V drive) | at most 1.95 V | 1.20 | 1.14 | 1.13 | met |
+| por_release (locked) | 0.70 to 0.90 V | 0.763 | 0.830 | 0.851 | met |
+| por_release_slow | 0.70 to 0.90 V | 0.860 | 0.598 | 0.858 | open at ss_cold |
+| por_release_shaped | 0.70 to 0.90 V | 0.728 | 0.782 | 0.864 | met |
+| por_glitch | at most 0.1 | 0.25 | 0.27 | 0.05 | open |
+| por_reassert | at least 80 mV | no re-assert | no re-assert | 392 | open |
+| run_rise | 1.00 to 1.20 V | 0.947 | 1.119 | 0.889 | open |
+| run_fall | at least 0.95 V | 0.798 | no fall | 0.854 | open |
+| por_current | at most 100 nA | 131 | | | open |
+| bank_unit_q, large signal | at least 30 | 49.3, 48.0 | 41.2, 40.0 | 55.5, 54.2 | met |
+| bank_off_ratio, large signal | at most 0.30 | 0.152, 0.168 | 0.153, 0.160 | 0.144, 0.176 | met |
+| bank_range_low, bank_range_high | 10.88 pF, 12.77 pF | | 9.02 | 13.49 | met |
+| boot_release | at most 1.5 us | no release in 3 us | no release | no release | open |
+| boot_cold_run | at most 40 us | not reached | not reached | not reached | open |
+| boot_step | -2 to 2 units | 0.43 | 3.69 | -2.61 | open |
+| boot_residual_q | at least 100 | 278 | 272 | 274 | met |
+| boot_power_off | at most 2 uW | 3.52 | 3.19 | 3.76 | open |
+| boot_clamp (1.5 V drive) | at most 1.95 V | 1.87 | 1.93 | 1.82 | met |
+| boot_reverse | at most 100 nA | 72 | 1.8 | 723 | open at ff_hot |
+| feed_current, feed_reverse | at least 5 uA, at most 100 nA | 23.3, 0.9 | 17.5, 2.3 | 30.4, -91 | met |
+| soft_switch_current | at least 25 uA | | 26.4 | | met |
 | strong_switch_drop | at most 5 mV | 2.44 | | | met |
-| driver_shoot_through | at most 10 uA | 0.21 | 0.03 | 7.80 | met |
+| driver_shoot_through | at most 10 uA | 0.19 | 0.03 | 7.80 | met |
 | limiter_clamp (1 mA) | at most 1.90 V | 1.810 | 1.891 | 1.839 | met |
 | limiter_leakage (1.3 V) | at most 50 nA | 7.7 | 1.2 | 67.2 | open at ff_hot |
+| limiter_stability (locked) | at least 45 deg | 94.1 | 94.0 | 93.6 | met |
 | sampler_errors | 0 | 0 | 0 | 2 | open at ff_hot |
 | sampler_decision | at most 20 ns | 9.8 | 24.9 | 4.2 | open at ss_cold |
+| rectifier_stage_conducts (0.4 V) | at most 3000 ohm | 1758 | 2629 | 1183 | met |
+| rectifier_start (locked), rectifier_efficiency, rectifier_rail | 2 us, 30%, 0.93 V | no start | no start | no start | open |
+| logic_bench, logic_reset (locked) | 0 failures, 0 unknown outputs | 0, 0 | | | met (400 cases) |
 
-At the nominal source the cold start stops short: at tt the reset releases 1.85 us after
-the carrier step with vdda at only 0.66 V, vdda then falls to 0.42 V once code 16 closes bank
-bit 4, and the main rectifier never starts (vrect at most 13 mV). At ss_cold the reset
-released 54 ns after the step, and at ff_hot vdda stays below 0.70 V. With the source 13 dB
-higher (the overdrive bench) the same receiver gets through its cold start at tt and ff_hot
-and lifts the chip's rail (vout up to 1.76 V and 1.56 V, vdda at most 1.74 V, the start-up
-hold at most 1.40 V), so the reset, the search's sequence, the drivers and the switches work
-together on transistors at that power. Whether the climb found the best code there was not
-checked. The open work is the start-up at the nominal source.
+Both planted faults (the reset's sink and the search's one-sided climb) were caught in that
+run. The bank's coverage with a 3.3 pF stand-in for the rest of the tank is 21.0%, 28.0% and
+12.9% at tt, ss_cold and ff_hot (`signoff sim` of this commit), against 8%.
 
-The CI run that produced these figures took 29 minutes 39 seconds on 8 cores, with
-229 CPU minutes in all, most of it in the nine whole-receiver transients (about 27 CPU
-minutes each, against the plan's 12).
-
+The CI run's cost was not measured as one run of this commit. The first clean-clone run of
+`.ci/run` (commit abf1106) took 45 minutes on 8 cores and 199 CPU minutes while other runs
+shared the machine, and its receiver runs were ended early. In this commit a startup run that
+stops after 4 us takes about 20 CPU minutes, an overdrive run about 45, the rectifier bench
+10 to 18 and the boot bench about 6 a corner (each `signoff sim` run above), so a CI run needs
+about 330 CPU minutes and about an hour on 8 cores, against the budgets of 160 CPU minutes and
+30 minutes. On a 2-core machine it would not finish within CI's 120 minutes. This is listed
+(cpu_budget).
 
 ## Commands
 
@@ -88,12 +108,14 @@ configuration's benches available the same way:
 
     make rtl && signoff sim signoff/okatune.toml startup --corner tt
 
-The tests, as CI runs them (every configuration in signoff/ whole, then the open items):
+The tests, as CI runs them (every configuration in signoff/ whole and side by side, then the
+open items):
 
     make check
 
 `signoff` is a tool that the project needs: it is installed on the chip machine, and it
-judges what the project built against the locked limits in signoff/okatune.limits.toml.
+judges what the project built against the locked limits in signoff/okatune.limits.toml,
+signoff/rectifier.limits.toml and signoff/bank.limits.toml.
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
 failed stands in signoff/pending, which `make check` prints.
 
@@ -101,29 +123,32 @@ failed stands in signoff/pending, which `make check` prints.
 
 | Block | File | Content |
 |---|---|---|
-| bank | circuit/bank.spice | fixed MIM and 31 floating units (MIM, nfet_01v8_lvt switch, MIM) in binary-weighted bits, with each bit's pull-ups and pull-down |
+| bank | circuit/bank.spice | fixed MIM and 31 floating units (MIM, nfet_01v8_lvt switch, MIM) in binary-weighted bits; an open unit's floating nodes rest at vss on the switch's junctions |
 | rectifier | circuit/rectifier.spice | four cross-coupled stages, NMOS body tied to source in deep n-well, threshold-compensated gates |
-| boot | circuit/boot.spice | start-up rectifier, start-up varactor, hold clamp and boot switch |
+| boot | circuit/boot.spice | start-up capacitance removed by startup_off, eight-stage native pump with its drive cut by off, hold clamp and one-way boot switch |
 | limiter | circuit/limiter.spice | shunt NMOS on vaux driven by a threshold stack and one gain stage, Miller compensated |
-| por | circuit/por.spice | threshold stack of long lvt devices with a starved output inverter |
+| por | circuit/por.spice | threshold stacks of lvt devices with a starved output inverter for por_n, and a second detector of the same kind for run |
 | sampler | circuit/sampler.spice | two 0.5 pF holds, StrongARM latch and SR latch |
-| power_switch | circuit/power_switch.spice | soft and strong switches, supply switch, calibration load |
+| power_switch | circuit/power_switch.spice | soft and strong switches, supply switch, the one-way current-limited feed from vaux into vdda, calibration load |
 | drivers | circuit/drivers.spice | bank gate drivers and level shifters for the switches on vrect |
-| okatune | circuit/okatune.spice | top level with the storage and vdda hold |
-| search | rtl/okatune_search.sv | reset, settle, step-halving climb, connect and clock gate; circuit/okatune_search_cosim.spice is its ngspice view through d_cosim under Icarus |
+| okatune | circuit/okatune.spice | top level with the 10 pF storage and the 20 pF vdda hold |
+| search | rtl/okatune_search.sv | reset by por_n and (run or ready), clock held until run, settle, step-halving climb, connect with a 20-cycle watchdog and clock gate; circuit/okatune_search_cosim.spice is its ngspice view through d_cosim under Icarus, with a labelled estimate of the logic's supply current |
 
-The start-up rectifier uses the kit's native device sky130_fd_pr__nfet_03v3_nvt in addition
-to nfet_01v8_lvt, pfet_01v8 and cap_mim_m3_1, because nothing else conducts at the cold
-tank's 0.1 V with every node at 0 V (a ten-stage lvt multiplier reached 0.13 uV after 2 us).
+The start-up rectifier (boot) alone uses one device outside the specification's list, the
+kit's native sky130_fd_pr__nfet_03v3_nvt, beside nfet_01v8_lvt, pfet_01v8 and cap_mim_m3_1.
+No circuit of lvt and pfet devices alone conducts at the cold tank's 0.1 V with every node at
+0 V: a ten-stage lvt multiplier reached 0.13 uV after 2 us. No native device sits in the bank,
+rectifier, limiter, reset, sampler, drivers or power switch.
 
 ## Ports
 
 | Port | Direction | Function |
 |---|---|---|
 | rfp, rfn | inout | coil terminals, with the bank across them |
-| rectp, rectn | input | inputs of the rectifier and the start-up rectifier, strapped to rfp and rfn at integration |
+| rectp, rectn | input | inputs of the rectifier, strapped to rfp and rfn at integration |
+| bootp, bootn | input | inputs of the start-up rectifier, strapped to rfp and rfn at integration |
 | vrect | inout | rectifier output and storage node |
-| vaux | supply | limiter, calibration load and supply switch, strapped to vrect at integration |
+| vaux | supply | limiter, calibration load, feed and supply switch, strapped to vrect at integration |
 | vout | output | switched rail to the chip |
 | clk | input | search clock, 8 MHz, 0 to 1.8 V |
 | ready | output | high once the chip is connected |
@@ -133,13 +158,13 @@ tank's 0.1 V with every node at 0 V (a ten-stage lvt multiplier reached 0.13 uV 
 
 | Change | Reason |
 |---|---|
-| The start-up rectifier uses the kit's native nfet_03v3_nvt as pump diodes, boot switch and a start-up varactor | nfet_01v8_lvt and pfet_01v8 pass only pA at the cold tank's 0.1 V, and the varactor tunes the cold tank to about 0.3 V |
-| The bank stays at code 0 until the reset releases, and the search loads code 16 at its first clock edge | closing bit 4 while vdda rises over-tunes the tank with the varactor still in |
-| The rectifier has a vdda port and draws its gate bias from vdda | bias taken from its own stack settles at 6% and cannot start from vrect = 0 V |
-| boot has a por_n port | the varactor is taken out only after release |
-| About 330 MOS devices against 250 | the rectifier's bias network and the sampler's bootstrapped switches; a 13 us transient of the whole receiver takes about 27 CPU minutes at tt |
+| Separate ports bootp and bootn for the start-up rectifier | the startup bench measures the power into the start-up rectifier after ready through its own 0 V probes |
+| The calibration load is 40 kohm during the search, and the connect window is 50 mV, not 150 mV | a lighter load and the wider window are not built yet (doc/vdda_ledger.rst, doc/failures.rst) |
+| The bank's fixed part is 3.77 pF, below the plan's 5.1 to 6.3 pF | the start-up capacitance's residual of 2.7 pF stays across the tank |
+| The receiver benches step at 40 ps, 25 points a carrier period, against the plan's 50 | at 50 points a whole-receiver run takes about twice as long |
+| 358 MOS devices in the receiver against 220 | the rectifier's bias network, the sampler's bootstrapped switches and the skewed bank drivers; not reduced yet |
 
 ## Documents
 
-The design review (each finding with its fix and the run that covers it) and the notes on
-design failures (each with its cause and fix) are kept under doc/.
+The design review (each finding with its fix and the run that covers it), the notes on
+design failures (each with its cause and fix) and the vdda ledger are kept under doc/.
