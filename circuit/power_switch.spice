@@ -37,7 +37,7 @@ xfswitch vdda fgate flimit vmax sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.
 
 * comparator
 * replica diode on vdda at half the sense current, so the switch closes only once vaux leads
-* vdda by about 60 mV at tt (power_switch bench, feed cases)
+* vdda by about 60 mV at tt
 xfreplica freplica freplica vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xfreplica_sink1 freplica por_n freplica_mid vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xfreplica_sink2 freplica_mid por_n fen vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
