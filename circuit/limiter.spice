@@ -1,23 +1,27 @@
 .subckt limiter vaux vdda vss
+* vdda is left unconnected, so the clamp is the same before and after the supply switch joins it to vaux
 
 * threshold stack
-* about 1 na at 1.3 v and 100 na near the clamp at tt
-xpd n1 n1 vaux vaux sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs1 n1 n1 n2 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xs2 n2 n2 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xs1 vaux vaux n1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xs2 n1 n1 n2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* wider than the pull-down copy, which sets the trip
+xs3 n2 n2 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* gain stage
-* mirror gain of 8 against the sink
-xpm g n1 vaux vaux sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* sink of a few hundred na, l of 40 um in two parts
-xsk1 g vdda k vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xsk2 k vdda vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* pfet divider
+* the lower pfet sits in its own well and is twice as long, so the upper one gets a little under half of vaux
+xd1 m m vaux vaux sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xd2 vss vss m m sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* comparator
+* pull-up copies the divider and pull-down copies the stack, and the two cross near 1.8 V
+* the crossing falls about 5 mV/K at a fixed process, and only the process spread offsets it at ss_cold and ff_hot
+xpu g m vaux vaux sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpd g n2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * shunt
-* 1 ma with g about 0.6 v above threshold, l of 1 um keeps off-state leakage low
-xsh vaux g vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-* miller cap across the shunt puts the dominant pole on g and moves the 10 pF pole above crossover
-xcc vaux g sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* short and narrow to keep the gate charge small, because the comparator runs on a few na
+xsh vaux g vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* no miller capacitor on g, because a rising vaux would couple g up and the pull-down of a few na would hold the shunt on
 * wire estimate
 cw_g g vss 5f
 * wire estimate

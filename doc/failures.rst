@@ -162,6 +162,24 @@ The NMOS bias feeds are far too slow for a ramped vdda
    pushes from vdda's rise onto the bias nodes started in 1.6 to 2.3 us but reached only
    11% and collapsed with vdda at 1.2 V, so it was not adopted. This is open.
 
+A rectifier biased only from its own helper rails does not start
+   With the stages biased from pumps above vrect and below vss and no vdda, the stack
+   reached 1.5 mV at the levelling loop's first source level and 43 mV at 0.9, and the
+   helper rails 0.03 and 0.30 V in 3 us (tt). A cross-coupled helper's gate drive is the
+   tank's differential amplitude, about 0.34 to 0.5 V, which is near the lvt switch's
+   threshold and far below pfet_01v8's, so it cannot pump the PMOS bias below vss within
+   microseconds.
+
+MOS gate resistors rectify the carrier
+   A second pass at the pushed redesign (56 devices, 24 and 48 um switches, PMOS-gate
+   resistors of L = 8 um) starts in 1.71 us at tt and 2.02 us at ss_cold, but gives 21.5%
+   and 28.3% (tt, ss_cold) and a nominal-source rail of 0.61 and 0.39 V, and at ff_hot its
+   rail is still falling at the end of the run (rectifier bench, schematic). A weakly
+   driven NMOS gate resistor conducts more while the gate swings below its bias node, so
+   it pumps the gate up (stage 1 sat at 0.72 V with nb1 at 0.42 V at tt), and the bias
+   drifts with vdda, so at vdda 1.2 V it collapsed to 2%. It was not adopted, and this is
+   the third recorded attempt at the rectifier's start. This is open.
+
 Drivers and switches
 --------------------
 
@@ -245,6 +263,20 @@ A DC-set release needs a flat reference that the device list does not allow here
    lvt stacks in weak inversion moved the trip point by -67 mV at ss and +121 mV at ff.
    The reset keeps its ramp dividers, and run has a second detector of the same kind, which
    misses its thresholds (listed).
+
+A DC-set release from lvt stacks alone cannot follow a 10 us ramp
+   In weak inversion a comparison of two lvt stacks trips at a supply that moves with
+   temperature, not with threshold voltage. A pair follows the ramp (7.43 nA on the 10 us
+   ramp against 7.45 nA quasi-static at 0.8 V, tt), but its nodes sit near half of vdda and
+   rise with it, so no pair against pair of L 0.15 to 16 um crossed at all three corners.
+   A triple carries 27 pA at 0.8 V at ss_cold, about a seventh of what its node
+   capacitance needs on the ramp, and widening it does not change that ratio. A pair
+   against a triple through a pfet mirror (24 devices, no MIM) released at 0.94, 1.14 and
+   0.68 V on the 10 us ramp and 0.70, 0.92 and 0.35 V quasi-static (tt, ss_cold, ff_hot),
+   missing the locked release row, so it was not taken. Strong inversion would bring the
+   threshold voltage in, but the smallest long device draws 0.77 to 1.03 uA at 0.8 V
+   against the block's 100 nA. The reset keeps its present design, and every row that it
+   misses stays listed.
 
 Sampler
 -------
