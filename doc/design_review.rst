@@ -293,3 +293,31 @@ does not start with vdda rising under the carrier. Block results come from the c
      - Soft switch widened to 2.8 um; removal charge from vboot in the ledger; rectifier
        bench ramps vdda under the carrier; the carrier detector is not built.
      - power_switch bench (soft_switch_current at ss_cold): 26.4 uA, met.
+
+Findings of the receiver's diagnostic runs
+------------------------------------------
+
+A copy of the startup deck at tt with the main rectifier's bias pin on an ideal 0.9 V rail
+showed what follows the rectifier's start (doc/failures.rst, Whole receiver). The case is
+the plan's, so it is kept here with its numbers until the plan is changed and reviewed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 32 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, present result
+   * - DR35
+     - At the cold tuning and the nominal source the tank holds only 0.32 V differential,
+       the idle main rectifier gives about 1.02 V and the start-up pump nothing above
+       1.0 V, so neither the feed (about 60 mV of lead) nor the pump lifts vdda to run's
+       1.00 to 1.20 V, and the search never starts.
+     - serious
+     - None yet. Options: a start-up pump whose switches are driven by the opposite
+       phase rather than diode-connected, so that it holds vdda above 1.15 V with several
+       microamperes at 0.32 V differential; a small rectifier stage above vrect that
+       feeds vdda; less loss in the start-up path at the cold tuning.
+     - startup (startup_run_time): not reached.

@@ -237,6 +237,17 @@ Limiter loop ringing
    Without compensation the phase margin was 15 to 22 degrees, with the shunt's gate
    pole near crossover. A 1 pF Miller MIM from vaux to the shunt gate gives 94 degrees.
 
+The limiter's clamp rose with vdda
+   The first limiter's sink gates sat on vdda, and in the receiver vdda follows vaux
+   through the feed, so the clamp rose with it: 1.80, 1.97 and 2.04 V at 1 mA with vdda at
+   1.0, 1.5 and 1.97 V (tt, a scratch copy of the limiter bench). Moving the sink gates to
+   the stack's own node made the clamp independent of vdda but spread it from 1.37 V at
+   ff_hot to 1.98 V at ss_cold. The limiter now leaves vdda unconnected and compares a
+   long lvt diode stack against a pfet divider of vaux, both on a few nA, driving a
+   narrow shunt without a Miller capacitor: 1.82, 1.77 and 1.71 V at 1 mA (tt, ss_cold,
+   ff_hot), the same with vdda at the supply, at 0 V or tied to vaux, 6.1 nA at 1.3 V at
+   ff_hot and a phase margin of at least 94 degrees.
+
 Reset release set by the wrong devices
    Once the always-on pull-up was gone, the first reset's release was set mainly by its
    pfets and spanned 0.706 to 0.985 V over the corners. The second design compares the
@@ -338,11 +349,43 @@ The receiver's cold start stalls before the release
    before the release, and the startup bench counts run only after the release. This is
    open.
 
+With the main rectifier started, vdda still stops below run
+   A copy of the startup deck at tt with the main rectifier's bias pin tied to an ideal
+   0.9 V rail (a diagnostic, not the design), run to 14 us at 25 points a carrier period
+   with its nodes and the rectifiers' input power saved, showed what follows the
+   rectifier's start. vrect rose to 0.88 V at 2 us and 1.02 V at 4 us with no load on it,
+   while the tank stayed at 0.31 to 0.33 V differential at the cold tuning. The main
+   rectifier drew about 20 uW at that idle point and the start-up rectifier 18 to 35 uW.
+   vdda, fed by the start-up rectifier alone until the release, rose to 0.57 V at 3 us and
+   0.72 V at 5.8 us, the reset released at about 8.5 us with vdda at 0.83 V, and the feed
+   then held vdda at 0.82 V while vrect sagged to 0.94 V. run never rose, so the search
+   never started. The start-up pump, measured alone with the tank forced to 0.32 V
+   differential, drew 20 uW and gave 2.4 uA into 0.6 V (7%) and nothing into 1.0 V. Its
+   diode-connected natives block only about a tenth of their forward current in reverse,
+   so the chain stops near 1 V. Without its drive switches it gave 4.7 uA into 0.6 V and
+   still nothing into 1.0 V. At the cold tuning neither source reaches run's 1.00 to
+   1.20 V: vrect idles near 1.0 V and the feed needs about 60 mV of lead, and the pump
+   stops below 1.0 V. This is open (design review, DR35).
+
 The rail passes 1.95 V under overdrive at tt
    At 13 dB above the nominal source the receiver connects the chip at tt and ff_hot, but at
    tt vrect reaches 2.11 V, vdda 1.97 V and the rail 2.10 V against 1.95 V (overdrive bench,
-   40 ps steps; 1.06 V at ff_hot). At ss_cold ready never rises. Its waveform has not been
-   read yet. This is open.
+   40 ps steps; 1.06 V at ff_hot). At ss_cold ready never rises. The limiter bench, run
+   with vdda at the rail's levels, showed the cause: the limiter's clamp rose with vdda
+   (see the limiter's note below). The limiter no longer uses vdda.
+
+Under overdrive at tt the climb wanders to a far code
+   With the limiter that ignores vdda, the overdrive bench reaches ready at ss_cold and
+   ff_hot (rail at most 1.85 and 1.06 V), but not at tt. A copy of its deck at tt with the
+   search's outputs, the codes, cmp and strobe saved showed the climb taking codes 24, 28,
+   20, 26 and 27. The best hold was taken at code 16 with vrect clamped near 1.8 V and
+   vdda near 1.7 V. Trials at codes 24, 28 and 27 dropped vrect to 1.23, 0.75 and 0.75 V,
+   and vdda, which follows vaux through the feed, fell with it to 1.1 to 1.3 V. The
+   comparator still judged those trials above the best, so the code moved to 27. Connect
+   then began with vrect at 0.75 V, vdda fell to 0.85 V, run fell at 5.75 us and returned
+   the search to its cold state, and run never rose again (vdda 0.87 V, vrect 0.85 V to
+   12 us). The sampler is not shown to judge a hold taken well above vdda after vdda has
+   fallen. This is open.
 
 The second reset released at once at ss_cold in the receiver
    On the start-up rectifier's fast first ramp the reset released 54 ns after the

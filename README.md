@@ -43,15 +43,22 @@ signoff/pending.
 | rail_current, efficiency | at most 4 uA, at least 22% | not reached | not reached | not reached | open |
 | highest vdda in the first 4 us | (release at 0.70 to 0.90 V within 1.5 us) | 0.749 V | 0.478 V | 0.729 V | open, no release |
 | highest vrect in the first 4 us | | 0.042 V | 0.012 V | 0.136 V | main rectifier not started |
-| overdrive | at most 1.95 V | 2.10 | no ready | 1.06 | open |
+| overdrive | at most 1.95 V | no ready | 1.85 | 1.06 | open at tt |
 
 Without a release within 4 us the startup bench stops there and prints failing values for
-every later figure, with the reason in its log. At 13 dB above the nominal source the receiver
-gets through its cold start at tt and ff_hot and connects the chip, but at tt vrect reaches
-2.11 V, vdda 1.97 V and the rail 2.10 V; at ss_cold ready never rises, so the bench prints a
-failing value for the rail. A longer copy of the startup deck at tt
+every later figure, with the reason in its log. A longer copy of the startup deck at tt
 (25 points a carrier period, run to 7 us with its nodes saved) released at 5.19 us with vdda at
-0.733 V, and vrect stayed below 0.06 V throughout (doc/failures.rst).
+0.733 V, and vrect stayed below 0.06 V throughout. A diagnostic copy with the main rectifier's
+bias pin on an ideal 0.9 V rail showed the next obstacle: the rectifier then starts, but at
+the cold tuning vrect idles near 1.02 V with the tank at 0.32 V differential, and neither the
+feed nor the start-up pump lifts vdda to run, so the search never starts (Design failures,
+Whole receiver; Design review, DR35).
+
+At 13 dB above the nominal source the receiver connects the chip at ss_cold and ff_hot with
+the rail at most 1.85 and 1.06 V. At tt the climb wanders to code 27 under the limiter's
+clamp, run falls during connect and ready never rises, so the bench prints a failing value.
+vrect peaks at 2.18, 2.22 and 2.01 V (tt, ss_cold, ff_hot) on the first rise, before the
+limiter's shunt turns on.
 
 The plan's block budgets are held as rows of the project's own:
 
@@ -79,9 +86,9 @@ The plan's block budgets are held as rows of the project's own:
 | soft_switch_current | at least 25 uA | | 26.4 | | met |
 | strong_switch_drop | at most 5 mV | 2.44 | | | met |
 | driver_shoot_through | at most 10 uA | 0.19 | 0.03 | 7.80 | met |
-| limiter_clamp (1 mA) | at most 1.90 V | 1.810 | 1.891 | 1.839 | met |
-| limiter_leakage (1.3 V) | at most 50 nA | 7.7 | 1.2 | 67.2 | open at ff_hot |
-| limiter_stability (locked) | at least 45 deg | 94.1 | 94.0 | 93.6 | met |
+| limiter_clamp (1 mA) | at most 1.90 V | 1.820 | 1.773 | 1.706 | met |
+| limiter_leakage (1.3 V) | at most 50 nA | 1.3 | 0.34 | 6.1 | met |
+| limiter_stability (locked) | at least 45 deg | 96.7 | 106.0 | 94.2 | met |
 | sampler_errors | 0 | 0 | 0 | 2 | open at ff_hot |
 | sampler_decision | at most 20 ns | 9.8 | 24.9 | 4.2 | open at ss_cold |
 | rectifier_stage_conducts (0.4 V) | at most 3000 ohm | 1758 | 2629 | 1183 | met |
@@ -126,7 +133,7 @@ failed stands in signoff/pending, which `make check` prints.
 | bank | circuit/bank.spice | fixed MIM and 31 floating units (MIM, nfet_01v8_lvt switch, MIM) in binary-weighted bits; an open unit's floating nodes rest at vss on the switch's junctions |
 | rectifier | circuit/rectifier.spice | four cross-coupled stages, NMOS body tied to source in deep n-well, threshold-compensated gates |
 | boot | circuit/boot.spice | start-up capacitance removed by startup_off, eight-stage native pump with its drive cut by off, hold clamp and one-way boot switch |
-| limiter | circuit/limiter.spice | shunt NMOS on vaux driven by a threshold stack and one gain stage, Miller compensated |
+| limiter | circuit/limiter.spice | shunt NMOS on vaux switched by a comparator between a long lvt diode stack and a pfet divider of vaux; vdda is not used, so the clamp does not move when the supply switch joins vdda to vaux |
 | por | circuit/por.spice | threshold stacks of lvt devices with a starved output inverter for por_n, and a second detector of the same kind for run |
 | sampler | circuit/sampler.spice | two 0.5 pF holds, StrongARM latch and SR latch |
 | power_switch | circuit/power_switch.spice | soft and strong switches, supply switch, the one-way current-limited feed from vaux into vdda, calibration load |
