@@ -367,6 +367,18 @@ With the main rectifier started, vdda still stops below run
    1.20 V: vrect idles near 1.0 V and the feed needs about 60 mV of lead, and the pump
    stops below 1.0 V. This is open (design review, DR35).
 
+A faster start-up pump starves the tank
+   Two copies of the startup deck at tt were run to 10 us with work-in-progress versions of
+   the blocks: a rectifier whose kick fires on vdda's level, first with the present
+   start-up rectifier and then also with a ten-stage pump without drive switches. With the
+   present pump vdda reached 0.60 V at 5 us, the kick fired near 6.2 us and vrect rose to
+   0.83 V by 10 us. With the faster pump vdda reached 0.60 V at 1.5 us, but the pump drew
+   40 to 64 uW, the tank fell from 0.31 to 0.25 V differential, vdda flattened at 0.63 to
+   0.86 V, the reset released near 3.7 us and vrect reached only 0.64 V by 9 us. The old
+   run detector then rose at 0.85 V, code 16 and the removal of the start-up capacitance
+   took the tank to 0.10 V and vdda fell to 0.44 V. Both runs confirm DR35: at the nominal
+   source the tank cannot carry the start-up pump and the rectifier to a vdda of 1.1 V.
+
 The rail passes 1.95 V under overdrive at tt
    At 13 dB above the nominal source the receiver connects the chip at tt and ff_hot, but at
    tt vrect reaches 2.11 V, vdda 1.97 V and the rail 2.10 V against 1.95 V (overdrive bench,
