@@ -1,59 +1,3 @@
-.subckt run_detector vdda run vss
-* threshold stacks
-* short channel, so the pair's higher threshold carries the process term
-xfast1 vdda vdda f1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* equal to xfast1, f1 sits near half of vdda
-xfast2 f1 f1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* wide, about 1 nA at release
-xslow1 vdda vdda s1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* same as xslow1
-xslow2 s1 s1 s2 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* same as xslow1, mirror input of the sinks
-xslow3 s2 s2 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-
-* pull-up from the pair
-* two in series copy about half the pair current
-xcopy1 p f1 q vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* same as xcopy1
-xcopy2 q f1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* minimum size keeps node p light
-xmirror p p vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* twice xmirror
-xsource a p vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-
-* pull-down from the triple
-* minimum size, keeps the wide sink drains off node a
-xcascode a vdda c vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* about 4.3 times xslow3, sets run's rise
-xsink c s2 vss vss sky130_fd_pr__nfet_01v8_lvt w=17 l=0.2 ad=4.93 as=4.93 pd=34.58 ps=34.58
-
-* hysteresis
-* minimum size switch, closed in reset
-xswitch c b h vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* an eighth of xsink, so run falls only a little below its rise
-xhyst h s2 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* output
-* minimum size, light load on node a
-xinv1p b a vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* minimum size
-xinv1n b a vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* longer pfet, so run stays low at a low supply
-xinv2p run b vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* 1 um channel limits the crowbar current while b moves slowly
-xinv2n run b vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-
-* wire estimates
-cw_f1 f1 vss 1f
-cw_s1 s1 vss 1f
-cw_s2 s2 vss 1f
-cw_p p vss 0.5f
-cw_a a vss 1f
-cw_c c vss 1f
-cw_b b vss 1f
-.ends run_detector
-
 .subckt por vdda por_n run vss
 
 * threshold stacks
@@ -111,10 +55,21 @@ xhyst h s2 vss vss sky130_fd_pr__nfet_01v8_lvt w=12.5 l=0.2 ad=3.63 as=3.63 pd=2
 xinv1p b a vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * minimum size
 xinv1n b a vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* longer pfet, so por_n stays below half of vdda near 0.3 V at ff and 70 C
-xinv2p por_n b vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* longer pfet, so x stays low near 0.3 V at ff and 70 C
+xinv2p x b vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * 1 um channel limits the crowbar current while b moves slowly
-xinv2n por_n b vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xinv2n x b vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* four more stages sharpen the release edge, which took about 150 ns from two
+xinv3p y x vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xinv3n y x vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xinv4p z y vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xinv4n z y vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xinv5p w z vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xinv5n w z vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* longer pfet, so por_n stays low at a low supply
+* at l 0.15 por_n followed vdda up from 0.3 V at ff and 70 C
+xinv6p por_n w vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xinv6n por_n w vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * wire estimates
 cw_f1 f1 vss 1f
@@ -124,8 +79,75 @@ cw_p p vss 0.5f
 cw_a a vss 1f
 cw_c c vss 1f
 cw_b b vss 1f
+cw_x x vss 0.5f
+cw_y y vss 0.5f
+cw_z z vss 0.5f
+cw_w w vss 0.5f
 
 * run
-xrun vdda run vss run_detector
+xrun vdda f1 b run vss run_detector
 
 .ends por
+
+.subckt run_detector vdda f1 reset run vss
+
+* triple
+* longer than the reset's triple, so the rise moves less between ss and ff
+xtriple1 vdda vdda t1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtriple2 t1 t1 t2 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtriple3 t2 t2 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* ramp divider
+* t1 and t2 sit at 0.617 and 0.283 of vdda near 1.1 V at every corner, and these capacitors hold that ratio on a ramp
+* the bottom one is about 20 fF short of that ratio, which is the sinks' gate load on t2
+xcaptriple1 vdda t1 sky130_fd_pr__cap_mim_m3_1 w=10 l=7.3
+xcaptriple2 t1 t2 sky130_fd_pr__cap_mim_m3_1 w=10 l=8.4
+xcaptriple3 t2 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=9
+
+* pull-up from the reset's pair
+* two in series copy about 0.37 of the pair current
+xcopy1 p f1 q vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xcopy2 q f1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* longer channels, so the mirror's drain voltage moves its ratio less
+xmirror p p vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsource a p vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* smallest capacitor, 2 fF
+* the pfet gates load p towards vdda, and this load towards vss balances it on a ramp at tt
+xcapmirror p vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+
+* pull-down from the triple
+xcascode a vdda c vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* sets the fall
+xsink c t2 vss vss sky130_fd_pr__nfet_01v8_lvt w=10.7 l=0.3 ad=3.1 as=3.1 pd=22 ps=22
+
+* hysteresis
+* closed while run is low
+xswitch c b h vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* 0.3 of xsink
+xhyst h t2 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=0.3 ad=0.93 as=0.93 pd=7 ps=7
+
+* current-starved inverter
+* the clamp holds node a within a few hundred millivolts of vss, so a small net current moves it across
+xclamp a a vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* wide and short, so b falls once the pull-up leads by a small part of its current
+xsense b a vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* load equal to the mirror output
+xstarve b p vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* output
+* run is held low while the reset is asserted, since b is not defined below about 0.6 V
+xnorp1 m reset vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xnorp2 run b m vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* 1 um channel limits the crowbar current while b moves slowly
+xnorn1 run b vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* short, since a longer gate on the reset's b slowed its release on the shaped rise at ff
+xnorn2 run reset vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* wire estimates
+cw_t1 t1 vss 1f
+cw_t2 t2 vss 1f
+cw_p p vss 0.5f
+cw_a a vss 1f
+cw_c c vss 1f
+cw_b b vss 1f
+.ends run_detector

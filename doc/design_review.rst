@@ -161,7 +161,7 @@ does not start with vdda rising under the carrier. Block results come from the c
      - A second threshold, run, holds the search's clock; the search's reset is por_n and
        (run or ready). Replaced in level by DR29.
      - logic bench (run held low, run lost during the search, run ignored after ready):
-       met. por bench (run_rise, run_fall, run_hysteresis): not met, run rises at 0.947, 1.119 and 0.889 V and falls at 0.80 V at tt.
+       met. por bench (run_rise, run_fall, run_hysteresis): run falls at 1.037, 1.242 and 1.027 V with 134, 80 and 108 mV of hysteresis, met; run rises at 1.171, 1.322 and 1.135 V at tt, ss_cold and ff_hot, not met at ss_cold.
    * - DR14
      - The tank's tuning is not held across the release.
      - serious

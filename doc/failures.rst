@@ -263,7 +263,30 @@ Reset release depends on the ramp
 
 No re-assert at tt and ss_cold
    Node a floats at vdda on a falling ramp, because the sink carries well under 1 nA near
-   0.6 V and its cascode turns off. This is open.
+   0.6 V and its cascode turns off. At ss_cold node a stays at or above vdda below 0.6 V even
+   on a ramp of 100 us, so the failure is not only one of speed. A weak copy of the pair as a
+   second pull-down on node a (two lvt devices of 8 um length) moved the release on the 10 us
+   ramp from 0.77 to 1.00 V at tt, so it was not taken. This is open.
+
+Release edge read as a glitch
+   por_n rose over about 150 ns at the release, because node a crosses the first inverter
+   slowly, and the bench reads por_n 50 ns before the release. It sat at 0.23 to 0.25 of vdda
+   there at tt and ss_cold, with no glitch at a low supply. Four more inverter stages before
+   por_n bring the figure to 0.052 to 0.057 at every corner. With a 0.15 um pfet in the last
+   stage por_n followed vdda up from 0.3 V at ff_hot, so that pfet is 0.25 um long.
+
+run rises too late at ss_cold
+   The run detector shares the reset's pair and has its own triple of 0.3 um devices, which
+   moves its rise less between the corners than the reset's 0.2 um triple. Its node a feeds a
+   current-starved inverter (a clamp diode on node a, a sense device and a load copied from
+   the mirror), so node a swings a few hundred millivolts instead of half of vdda, and run is
+   held low while the reset is asserted. On the 10 us ramp run rises at 1.171, 1.322 and
+   1.135 V and falls at 1.037, 1.242 and 1.027 V at tt, ss_cold and ff_hot. The rise at
+   ss_cold misses the row, because near 1.2 V the comparator's currents there are a few nA and
+   node a lags the ramp by about 100 mV. On a ramp of 140 us the same detector rises at 1.12,
+   1.29 and 1.12 V. Smaller load on node a (a short clamp, a wider sense device) gave rises of
+   1.08, 1.17 and 1.12 V on that ramp but lost the fall on the 10 us ramp at tt and ss_cold.
+   This is open.
 
 A DC-set release needs a flat reference that the device list does not allow here
    A detector that compares an lvt diode pair's current with the current of the kit's 5 V
@@ -272,8 +295,8 @@ A DC-set release needs a flat reference that the device list does not allow here
    falling (schematic, tt, ss_cold and ff_hot), with 24 devices. The native is allowed in
    the start-up rectifier alone, so that design was not taken. Without a flat reference,
    lvt stacks in weak inversion moved the trip point by -67 mV at ss and +121 mV at ff.
-   The reset keeps its ramp dividers, and run has a second detector of the same kind, which
-   misses its thresholds (listed).
+   The reset keeps its ramp dividers. run has its own detector on the reset's pair (see
+   run rises too late at ss_cold).
 
 A DC-set release from lvt stacks alone cannot follow a 10 us ramp
    In weak inversion a comparison of two lvt stacks trips at a supply that moves with

@@ -64,14 +64,14 @@ The plan's block budgets are held as rows of the project's own:
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| por_release (locked) | 0.70 to 0.90 V | 0.763 | 0.830 | 0.851 | met |
-| por_release_slow | 0.70 to 0.90 V | 0.860 | 0.598 | 0.858 | open at ss_cold |
-| por_release_shaped | 0.70 to 0.90 V | 0.728 | 0.782 | 0.864 | met |
-| por_glitch | at most 0.1 | 0.25 | 0.27 | 0.05 | open |
-| por_reassert | at least 80 mV | no re-assert | no re-assert | 392 | open |
-| run_rise | 1.00 to 1.20 V | 0.947 | 1.119 | 0.889 | open |
-| run_fall | at least 0.95 V | 0.798 | no fall | 0.854 | open |
-| por_current | at most 100 nA | 131 | | | open |
+| por_release (locked) | 0.70 to 0.90 V | 0.771 | 0.840 | 0.850 | met |
+| por_release_slow | 0.70 to 0.90 V | 0.861 | 0.615 | 0.856 | open at ss_cold |
+| por_release_shaped | 0.70 to 0.90 V | 0.737 | 0.789 | 0.865 | met |
+| por_glitch | at most 0.1 | 0.055 | 0.057 | 0.052 | met |
+| por_reassert | at least 80 mV | no re-assert | no re-assert | 405 | open |
+| run_rise | 1.00 to 1.20 V | 1.171 | 1.322 | 1.135 | open at ss_cold |
+| run_fall | at least 0.95 V | 1.037 | 1.242 | 1.027 | met |
+| por_current | at most 100 nA | 91.2 | | | met |
 | bank_unit_q, large signal | at least 30 | 49.3, 48.0 | 41.2, 40.0 | 55.5, 54.2 | met |
 | bank_off_ratio, large signal | at most 0.30 | 0.152, 0.168 | 0.153, 0.160 | 0.144, 0.176 | met |
 | bank_range_low, bank_range_high | 10.88 pF, 12.77 pF | | 9.02 | 13.49 | met |
@@ -134,7 +134,7 @@ failed stands in signoff/pending, which `make check` prints.
 | rectifier | circuit/rectifier.spice | four cross-coupled stages, NMOS body tied to source in deep n-well, threshold-compensated gates |
 | boot | circuit/boot.spice | start-up capacitance removed by startup_off, eight-stage native pump with its drive cut by off, hold clamp and one-way boot switch |
 | limiter | circuit/limiter.spice | shunt NMOS on vaux switched by a comparator between a long lvt diode stack and a pfet divider of vaux; vdda is not used, so the clamp does not move when the supply switch joins vdda to vaux |
-| por | circuit/por.spice | threshold stacks of lvt devices with a starved output inverter for por_n, and a second detector of the same kind for run |
+| por | circuit/por.spice | threshold stacks of lvt devices with a starved output inverter for por_n, and a second triple on the same pair with its own starved inverter for run, held low while the reset is asserted |
 | sampler | circuit/sampler.spice | two 0.5 pF holds, StrongARM latch and SR latch |
 | power_switch | circuit/power_switch.spice | soft and strong switches, supply switch, the one-way current-limited feed from vaux into vdda, calibration load |
 | drivers | circuit/drivers.spice | bank gate drivers and level shifters for the switches on vrect |
