@@ -94,7 +94,7 @@ xs3 a3 b3 v2 v3 nb3 pb3 vdda vss rectifier_stage
 xs4 a4 b4 v3 vrect nb4 pb4 vdda vss rectifier_stage
 
 * gate biases
-* nmos bias fed from vdda, which is up before the carrier, and from vt1 once the stack is high
+* nmos bias fed from vdda and from vt1 once the stack is high, and boosted at start
 * pmos bias drained into a rail at least two stages lower, vn1 for the bottom two
 xb1 vss v1 nb1 pb1 vdda vdda vn1 rectifier_bias
 xb2 v1 v2 nb2 pb2 vdda vdda vn1 rectifier_bias
@@ -102,28 +102,55 @@ xb3 v2 v3 nb3 pb3 vt1 vdda vss rectifier_bias
 xb4 v3 vrect nb4 pb4 vt1 vdda v1 rectifier_bias
 
 * start kick
-* pmos gate biases must sit below the rails they serve before the stack can rise, and no rail is below vss at start
-* a carrier detector on vdda swings kick from vdda to vss, which throws every pmos bias node about 0.5 v negative
-* 50 ff, ten times the detector gate
-xdm rectp dg sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-* detector bias near 0.4 v, about 10 na without carrier and 0.2 ua with it
-xdr dr dr vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* about 10 na into the replica
-xdf vdda vdda dr dr sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* about 100 kohm, corner far below the carrier
-xdb dg vdda dr dr sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* same size as the replica
-xdn det dg vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* about 40 na pull-up
-xdp det vss vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* buffer, minimum input
-xi1n det1 det vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* as xi1n
-xi1p det1 det vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.42 ps=2.42
-* drives 9.4 pf of kick capacitors within some ns
-xi2n kick det1 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* as xi2n
-xi2p kick det1 vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* every pmos bias must sit below vss before the stack can rise, and vdda comes up under the carrier
+* kick follows vdda up while the clamps hold the pmos biases at vss, and falls once kick is high and vdda has stopped rising
+* x follows vdda through its mim until kick is high enough to discharge it
+xxc vdda x sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xxn x kick vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xi0n trip x vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xi0p trip x vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.42 ps=2.42
+* arm rests at vn1 after the kick, so the clamps stay off once pb1 is below vss
+xian arm trip vn1 vn1 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* 4 um, arm must rise with vdda near 0.7 v at ss_cold
+xiap arm trip vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* drives the two push plates and the kick driver
+xibn armb arm vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xibp armb arm vdda vdda sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* 200 um, it charges the kick plates while vdda is still below the pfet threshold
+xikn kick armb vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xikp kick armb vdda vdda sky130_fd_pr__pfet_01v8 w=200 l=0.15 ad=58 as=58 pd=400.58 ps=400.58
+
+* pmos bias clamps
+* they carry the kick plates' charge while kick rises
+xcl1 pb1 arm vss pb1 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* as xcl1
+xcl2 pb2 arm vss pb2 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* as xcl1
+xcl3 pb3 arm vss pb3 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* as xcl1
+xcl4 pb4 arm vss pb4 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* nmos bias boosts
+* the 10 na feeds need about 20 us for a stage's gate coupling, these charge it in a few hundred ns while arm is high
+* each replica diode limits its node, near 0.6 v at the kick
+* the upper biases end above vdda, so their boosts are turned off from vrect, which would otherwise drain them into vdda
+xihn armh arm vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xihp armh arm vrect vrect sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.42 ps=2.42
+* 8 um, sized for vdda near 0.75 v at ss_cold
+xbo1 nb1 armb vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* as xbo1
+xbo2 nb2 armh vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* as xbo1
+xbo3 nb3 armh vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* as xbo1
+xbo4 nb4 armh vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 0.6 pf pushes, they make up for the fall of the inputs' common mode at the kick
+* the upper stages get none, their lower rails rise by about as much afterwards and a push would only hold them back
+xpu1 armb nb1 sky130_fd_pr__cap_mim_m3_1 w=17.3 l=17.3
+* as xpu1
+xpu2 armb nb2 sky130_fd_pr__cap_mim_m3_1 w=17.3 l=17.3
+
+* kick plates
 * 3.1 pf in two plates, the bottom stages also lose the rise of the input common mode
 xk1_1 kick pb1 sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 * as xk1_1
@@ -184,6 +211,8 @@ xcna rectp an sky130_fd_pr__cap_mim_m3_1 w=19 l=19
 * as xcta
 xcnb rectn bn sky130_fd_pr__cap_mim_m3_1 w=19 l=19
 xn an bn vn1 vss rectifier_helper
+* 1 pf, takes arm's charge at the kick without lifting vn1 above vss
+xhn vn1 vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 
 * wire estimate
 cw_rectp rectp vss 20f

@@ -154,7 +154,7 @@ does not start with vdda rising under the carrier. Block results come from the c
      - vdda ledger (doc/vdda_ledger.rst) with the reset-state loads; the boot bench loads
        vdda with 20 pF and 2 uA. The bank's floating nodes no longer have pull-ups on
        vdda.
-     - boot bench (boot_release): not met, no release within its 3 us at any corner; without the pump's drive switches it reaches 0.80 V at 1.82 us (tt). In the receiver at tt vdda reaches 0.749 V in 4 us.
+     - boot bench (boot_release): 1.448 us at tt and 1.337 us at ff_hot, met; no release within its 3 us at ss_cold, not met. In the receiver the reset releases at 2.22 us at ff_hot and near 2.5 us at tt, and not within 4 us at ss_cold.
    * - DR13
      - The housekeeping does not work at the release voltage.
      - serious
@@ -168,7 +168,7 @@ does not start with vdda rising under the carrier. Block results come from the c
      - The start-up capacitance is removed by the search output startup_off in the same
        edge that closes code 16, with its charge drawn from vboot. The bank's fixed part
        was cut to 3.77 pF so that code 16 tunes the nominal coil beside the new residual.
-     - boot_clamp bench (boot_step): 0.43 units at tt, met there; 3.69 and -2.61 units at ss_cold and ff_hot, not met.
+     - boot_clamp bench (boot_step): 0.27 units at tt, met there; 3.34 and -2.86 units at ss_cold and ff_hot, not met.
    * - DR15
      - The reset's release depends on the supply's rise, and it does not re-assert.
      - serious
@@ -182,7 +182,7 @@ does not start with vdda rising under the carrier. Block results come from the c
      - serious
      - off removes the pump's drive through native switches behind MIMs and stands the
        pump's chain on off.
-     - boot_clamp bench (boot_power_off) 3.2 to 3.8 uW, not met; startup (startup_boot_power) not
+     - boot_clamp bench (boot_power_off) 1.61 to 1.94 uW, met; startup (startup_boot_power) not
        reached.
    * - DR17
      - CI does not fit a 2-core machine.
@@ -194,9 +194,10 @@ does not start with vdda rising under the carrier. Block results come from the c
    * - DR18
      - The rectifier's input resistance is far above the plan's.
      - moderate
-     - Not resized: the rectifier bench now ramps vdda under the carrier, where the
-       present rectifier does not start.
-     - rectifier bench (p, rin_ohm, eta_pct, t_start_us): not met at any corner.
+     - Not resized yet. The rectifier bench ramps vdda under the carrier, and the rectifier
+       now starts there at every corner.
+     - rectifier bench: p 4.1 to 4.6 (rin_ohm 1189 to 1325), above the plan's 1.5 to 2.5;
+       eta_pct 41.5, 42.2 and 29.1% (tt, ss_cold, ff_hot); t_start_us 1.80, 2.27 and 1.73.
    * - DR19
      - Native devices outside the specification's device list.
      - moderate
@@ -212,7 +213,7 @@ does not start with vdda rising under the carrier. Block results come from the c
      - The start-up capacitance's residual loads the tank after release.
      - serious
      - Varactor groups coupled through 11 pF MIMs keep the residual's Q high.
-     - boot_clamp bench (boot_residual_q): 272 to 278, met.
+     - boot_clamp bench (boot_residual_q): 1080 to 1198, met.
    * - DR22
      - A run that never reached ready still prints a passing rail current.
      - moderate
@@ -225,7 +226,7 @@ does not start with vdda rising under the carrier. Block results come from the c
      - serious
      - vboot's clamp is set near 1.6 V and keeps only its 1.95 V ceiling under overdrive
        (DR29). It is a diode stack driving a shunt, not a reference with gain.
-     - boot_clamp bench (boot_clamp): 1.82 to 1.93 V at 1.5 V drive, met.
+     - boot_clamp bench (boot_clamp): 1.68 to 1.90 V at 1.5 V drive, met.
    * - DR24
      - The vdda ledger cannot close with the first cut's bank bias and hold.
      - serious
@@ -244,7 +245,7 @@ does not start with vdda rising under the carrier. Block results come from the c
      - serious
      - The start-up capacitance matches code 16 at tt; the boot bench has the worst cold
        tank as a case.
-     - boot bench (boot_cold_run): not met, vdda reaches 0.46 V at tt by 10 us.
+     - boot bench (boot_cold_run): not met, vdda stops at 1.05 V at tt from the worst cold tank.
    * - DR27
      - A carrier gap or brown-out during the search freezes it.
      - serious

@@ -44,7 +44,8 @@ Boot switch stalled at ss_cold
 Start-up hold overshoot
    At 1.5 V drive vboot reached 2.09 V at ss_cold within 20 ns, while small diodes that
    set the clamp's gate were still charging it. Wider diodes and a 3 pF hold give
-   1.88 V.
+   1.88 V. With the stronger ten-stage pump, diodes of L = 4 um let vboot reach 1.95 V at
+   tt and ss_cold; two fingers of L = 2 um give 1.80 V at tt and 1.90 V at ss_cold.
 
 A kick capacitor on the clamp gate held the clamp on
    A MIM from vboot to the shunt's gate kept the shunt on, because its 50 nA pull-down
@@ -53,7 +54,10 @@ A kick capacitor on the clamp gate held the clamp on
 Large varactor instances lose Q in the model
    One 4000 um varactor showed Q 11 biased where 200 um instances showed Q 210, because
    the model lumps substrate resistance per instance. The varactor is split into
-   instances of 300 um.
+   instances of 100 um. The depleted residual's loss follows the same rule: the same
+   1800 um a side as three 600 um instances loses 3.5 uW at 0.45 V, as eighteen 100 um
+   instances 0.74 uW (tt, xp at 0.6 V). The figure holds only if the layout gives every
+   instance its own substrate tap ring.
 
 A 287 ohm stand-in for the detuned tank was too pessimistic
    The first start-up bench fed the rectifier from 287 ohm, which limits the available
@@ -86,7 +90,9 @@ A pump drive switch gated at vss conducted only on negative swings
 
 A native boot switch of L = 0.5 um passed current backwards
    It passed 22 uA from vdda into vboot at Vgs = 0 and Vsb = 1 V. At L = 0.9 um with its
-   gate on the cut node it passes 72 nA at tt, and 0.72 uA at ff_hot, which is open.
+   gate on the cut node it passed 72 nA at tt and 0.72 uA at ff_hot, because a native
+   pull-up from vboot held the gate near vboot without carrier. The gate is now pumped from
+   the pump's last node alone, and the switch passes 1 to 2 pA back at every clamp corner.
 
 The eight-stage native pump does not reach the release in time
    With the cold tank at 0.41 V the pump brings a 10 pF hold against 1 Mohm to 0.80 V at
@@ -94,7 +100,11 @@ The eight-stage native pump does not reach the release in time
    reach 0.80 V at any corner, and from the worst cold tank it reaches 0.46 V at tt. A
    diode-connected native stage gains little because the device passes almost as much at
    Vgs = 0 in reverse as it does forward at the tank's amplitude. This is open and keeps
-   the receiver's cold start from finishing.
+   the receiver's cold start from finishing. The ten-stage pump of 2 pF stages reaches
+   0.80 V in 1.45 us at tt and 1.34 us at ff_hot, but only 0.63 V in 3 us at ss_cold. From
+   the worst cold tank it tops out at 1.05 V at tt against run's 1.10 V, because vboot
+   reaches the pump's open-circuit level with the clamp still off, and it is at 0.75 V
+   (ff_hot) and 0.30 V (ss_cold) after 10 us. Twelve stages of 1.35 pF were slower than ten.
 
 The pump's drive switches cost the cold start
    With the switches and MIMs that cut the pump's drive taken out, so that the pump's
@@ -102,7 +112,28 @@ The pump's drive switches cost the cold start
    the bench's 20 pF and 2 uA, and at 1.13 us against 10 pF and 1 Mohm, topping out at 0.93
    and 1.07 V within 3 us (boot bench, nominal case only, tt). The drive cut is what keeps
    the pump's power after ready at 0.6 uW, so the cut needs a form that conducts at zero
-   bias without a series native switch. This is open.
+   bias without a series native switch. With the drive's gate on its own node, switches of
+   480 um (about 25 ohm at Vgs = 0), 24 pF drive MIMs, ten stages of 2 pF and the boot
+   switch's gate pumped one stage above the pump, the cut block releases in 1.45 us at tt
+   and 1.34 us at ff_hot and draws 1.6 to 1.9 uW after off. At ss_cold it reaches only
+   0.63 V in 3 us, because the drive's gate and the pump both start slowly there. This is
+   open at ss_cold.
+
+A full pull-down on a pumped gate drains the off driver
+   With the chain standing on off, a diode from the pump into gcut or gdrv and an lvt
+   pull-down at off draw about 7 uA from off after ready and let vboot sag to 0.4 V, so
+   xp sags with it and the residual's loss rises. gdrv has no diode, and gcut's pull-down
+   is limited to about 50 nA by a native at Vgs = 0 in series.
+
+A gate stage coupled from php lifts with php
+   The MIM that pumps the boot switch's gate above p10 also carries php's DC lift at off,
+   and gcut stayed above vboot, so 2.5 uA flowed back from vdda. gcut's kick MIM now hangs
+   on gdrv, so grounding gdrv throws gcut down, and 36 to 55 nA flow back at 1.0 V.
+
+Lifting xp from off burns power in the common-mode pair
+   Native diodes from off raised xp to 0.8 V, but the lift couples into the tank through
+   the 11 pF MIMs and the common-mode pair took 1.1 to 1.7 uW while the tank settled, more
+   than the residual saved. They were not kept.
 
 Main rectifier
 --------------
@@ -149,18 +180,25 @@ Upper stages had no headroom
    from each bias node to its stage's lower rail carries the offset up as the stack
    rises.
 
-The start kick never fires when vdda rises under the carrier
+The start kick never fired when vdda rose under the carrier
    The carrier detector assumed vdda before the carrier. In the receiver the carrier
-   comes first, so the detector's output stays low while vdda ramps, the kick node never
-   falls and the PMOS bias nodes never go below vss. With vdda ramped to 0.80 V under the
-   carrier the rectifier does not start at any corner. This is open.
+   comes first, so the detector's output stayed low while vdda ramped and the PMOS bias
+   nodes never went below vss. The kick now follows vdda instead. A node that tracks
+   vdda through a small MIM is discharged once the kick node is high, and the falling
+   edge then throws the PMOS biases below vss. While the kick node rises, clamps gated by
+   the same chain hold every PMOS bias at vss, so the plates store the full swing. The
+   clamps' gate rests at vn1 afterwards, so they stay off with pb1 below vss.
 
 The NMOS bias feeds are far too slow for a ramped vdda
    The 10 nA feeds (L = 20 um) must charge about 2.4 pF of gate coupling a stage, and nb1
    was at 0.28 V after 3 us. The rectifier's earlier bench passed only because its
    operating point settled the bias with vdda already up at time zero. A redesign with
    pushes from vdda's rise onto the bias nodes started in 1.6 to 2.3 us but reached only
-   11% and collapsed with vdda at 1.2 V, so it was not adopted. This is open.
+   11% and collapsed with vdda at 1.2 V, so it was not adopted. Pfet boosts from vdda now
+   charge each NMOS bias during the ramp, limited by its replica diode, and turn off at
+   the kick. Only stages 1 and 2 get a push at the kick: the lower rails of stages 3 and 4
+   rise by about as much afterwards, so a push there only holds their bias back, and what
+   sets their bias is the charge on the bias node and gates before the kick.
 
 A rectifier biased only from its own helper rails does not start
    With the stages biased from pumps above vrect and below vss and no vdda, the stack
@@ -179,6 +217,36 @@ MOS gate resistors rectify the carrier
    it pumps the gate up (stage 1 sat at 0.72 V with nb1 at 0.42 V at tt), and the bias
    drifts with vdda, so at vdda 1.2 V it collapsed to 2%. It was not adopted, and this is
    the third recorded attempt at the rectifier's start. This is open.
+
+The upper boosts drained their bias into vdda
+   nb3 and nb4 end above vdda, so boost pfets gated at vdda passed 130 to 360 nA from them
+   back into vdda after the start (split-supply copy of the rectifier bench, tt). Their
+   gate is now driven from vrect. With no carrier, vrect is low and these boosts stay
+   on, which is most of the 229 nA of idda_off_na at tt. A header gated like the lower boost
+   cut that but halved their drive and cost 14 points of efficiency, so it was not kept.
+   This is open.
+
+The kick is late at ss_cold
+   At 0 C and about 0.74 V the pfet_01v8 pull-ups are nearly off. Even at 200 um the kick
+   node charges its 9.4 pF at about 1.2 V/us and falls only near 1.75 us, so vrect reaches
+   90% 2.27 us after the carrier step (rectifier bench, ss_cold). At the nominal source
+   arm, which is pulled down to vn1, dumped its charge into vn1 and lifted it to +0.18 V,
+   so the kick fell only at 2.85 us and the rail was 0.41 V at the end of the run. A 1 pF
+   hold on vn1 keeps it near vss and brings the rail to 0.84 V, still rising. A wider
+   armb pull-up gained nothing. The kick plates also take about 7 pC from vdda, which in
+   the receiver comes out of the vdda hold. Smaller kick plates with smaller PMOS
+   couplings are the next step. This is open.
+
+The kick driver leaks at ff_hot
+   The 200 um pull-up of the kick node draws about 340 nA from vdda after the start at
+   ff_hot, and the rectifier draws 474 nA from vdda in all (idda_on_na). At ff_hot the
+   stack also starts before the kick, the upper boosts are then short of charge and nb4
+   ends only 0.03 V above v3, which gives 29.1% against the 30% row. This is open.
+
+The bias still moves with vdda
+   With the ramp ending at 1.2 V instead of 0.80 V the rectifier starts in 1.31 us but
+   gives 31.7% instead of 41.5% at tt (rectifier bench copy). The 10 nA feeds and the
+   gate resistors are still driven from vdda. This is open.
 
 Drivers and switches
 --------------------
@@ -401,6 +469,19 @@ A faster start-up pump starves the tank
    run detector then rose at 0.85 V, code 16 and the removal of the start-up capacitance
    took the tank to 0.10 V and vdda fell to 0.44 V. Both runs confirm DR35: at the nominal
    source the tank cannot carry the start-up pump and the rectifier to a vdda of 1.1 V.
+
+run rises at the release in the receiver at tt
+   With the reset's new run detector, the rectifier that kicks on vdda's level and the
+   ten-stage start-up pump, the startup bench at tt stops at 4.0 us with a time step too
+   small. A copy of its deck with vdda, vrect, por_n, run and the kick's nodes saved
+   showed vdda at 0.71 V at 2 us, the kick falling near 1.9 us and vrect rising to 0.57 V
+   by 2.5 us. The reset released near 2.5 us with vdda at 0.76 V, and run rose with it,
+   far below its 1.17 V threshold on the bench's ramps. On the receiver's fast rise and
+   plateau the run detector's ramp divider holds its triple's lower node under its DC
+   level, so the pair's copy wins and only the reset held run low. The search then
+   started at 0.76 V, the first edge took vdda and vboot down to 0.43 V, and the transient
+   stopped at the clock edge at 4.0 us. The reset bench does not print run on its shaped
+   rise. This is open.
 
 The rail passes 1.95 V under overdrive at tt
    At 13 dB above the nominal source the receiver connects the chip at tt and ff_hot, but at

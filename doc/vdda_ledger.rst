@@ -53,9 +53,11 @@ Steady loads
    * - Feed comparator and reference
      - about 0.3 uA from vdda
      - power_switch bench (feed_reverse_na case)
-   * - Rectifier bias
-     - 11 nA before the carrier
-     - rectifier bench, idda_off_na
+   * - Rectifier bias and kick
+     - 229 nA before the carrier at tt, 13 nA at ss_cold and 3.4 uA at ff_hot; about 24 nA
+       returned into vdda once started at tt, 474 nA drawn at ff_hot
+     - rectifier bench, idda_off_na and idda_on_na. The boosts of stages 3 and 4 stay on
+       while vrect is low, and the kick's 200 um pull-up leaks at ff_hot
    * - Bank
      - none
      - The floating nodes of an open unit rest at vss on the switch's own junctions, so
@@ -70,7 +72,9 @@ every sequence of trial outcomes of the climb, the largest total charge for clos
 in one step (code 8 to code 20). The first edge closes code 16 (2.5 pC). The sampler's strobes
 take about 0.1 pC each, 30 strobes over a search. The start-up capacitance is removed at the
 first edge with charge from vboot, not vdda: 7.0 pC in 49 ns, which takes vboot from 0.97 to
-0.76 V (boot_clamp bench at tt).
+0.76 V (boot_clamp bench at tt). The rectifier's kick plates take about 7 pC from vdda while vdda
+rises, before the release (an estimate from the kick's 9.4 pF of plates charged to about 0.75 V), so
+the hold gives it up while the start-up rectifier is still charging it, before the search.
 
 Hold inequality
 ---------------

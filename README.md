@@ -28,12 +28,11 @@ then connected and the search's clock stopped.
 The receiver does not yet complete a cold start at the nominal source, so its main rows are
 open. Every block is a schematic with junction areas and estimated wire loads; nothing is
 drawn and the model is not built, so no figure comes from an extracted layout or the model.
-Block figures come from the clean-clone run of `.ci/run` on commit abf1106
-(`signoff run` of every configuration, corners tt, ss_cold and ff_hot); the block benches are
-unchanged since, except that the bank bench now also prints its coverage and run's detector
-in the reset block has corrected junction areas (its figures below come from `signoff sim` of
-this commit). Receiver figures come from `signoff sim` runs of the startup and overdrive
-benches of this commit at each corner, because the startup bench changed after that run. Open rows and their reasons are in
+The bank, sampler, drivers and power switch figures come from the clean-clone run of `.ci/run`
+on commit abf1106 (`signoff run` of every configuration, corners tt, ss_cold and ff_hot), and
+those benches and blocks are unchanged since. The reset, limiter, rectifier and start-up
+rectifier changed after that run, so their figures and the receiver's come from `signoff sim`
+runs of this commit's benches at each corner. Open rows and their reasons are in
 signoff/pending.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
@@ -41,24 +40,26 @@ signoff/pending.
 | main_function_typical, main_function | at least 0.9 V | no rail | no rail | no rail | open |
 | startup_time | at most 12 us | no ready | no ready | no ready | open |
 | rail_current, efficiency | at most 4 uA, at least 22% | not reached | not reached | not reached | open |
-| highest vdda in the first 4 us | (release at 0.70 to 0.90 V within 1.5 us) | 0.749 V | 0.478 V | 0.729 V | open, no release |
-| highest vrect in the first 4 us | | 0.042 V | 0.012 V | 0.136 V | main rectifier not started |
-| overdrive | at most 1.95 V | no ready | 1.85 | 1.06 | open at tt |
+| startup_release, startup_release_time | 0.70 to 0.90 V, at most 1.5 us | run stopped at 4.0 us | no release (vdda at most 0.675 V) | 0.853 V at 2.22 us | open |
+| highest vrect in the first 4 us | | | 0.023 V | 0.915 V | |
+| overdrive | at most 1.95 V | 1.53 | no ready | 1.43 | open at ss_cold |
 
-Without a release within 4 us the startup bench stops there and prints failing values for
-every later figure, with the reason in its log. A longer copy of the startup deck at tt
-(25 points a carrier period, run to 7 us with its nodes saved) released at 5.19 us with vdda at
-0.733 V, and vrect stayed below 0.06 V throughout. A diagnostic copy with the main rectifier's
-bias pin on an ideal 0.9 V rail showed the next obstacle: the rectifier then starts, but at
-the cold tuning vrect idles near 1.02 V with the tank at 0.32 V differential, and neither the
-feed nor the start-up pump lifts vdda to run, so the search never starts (Design failures,
-Whole receiver; Design review, DR35).
+Without a release and run within 4 us the startup bench stops there and prints failing
+values for every later figure, with the reason in its log. At ff_hot the start-up rectifier
+now brings the reset to its release at 2.22 us and the main rectifier starts (vrect 0.91 V
+at 4 us), but vdda stops at 1.03 V, below run's rise. At ss_cold vdda stops at 0.675 V
+before the release. At tt the run stops with a time step too small at 4.0 us: a copy of the
+deck with its nodes saved showed the reset releasing near 2.5 us at 0.76 V, run rising with
+it far below its threshold, and the first edge taking vdda to 0.43 V (Design failures, Whole
+receiver). A diagnostic copy with the main rectifier's bias pin on an ideal 0.9 V rail had
+shown the obstacle that remains once the blocks start in time: at the cold tuning vrect idles
+near 1.02 V with the tank at 0.32 V differential, and neither the feed nor the start-up pump
+lifts vdda to run (Design review, DR35).
 
-At 13 dB above the nominal source the receiver connects the chip at ss_cold and ff_hot with
-the rail at most 1.85 and 1.06 V. At tt the climb wanders to code 27 under the limiter's
-clamp, run falls during connect and ready never rises, so the bench prints a failing value.
-vrect peaks at 2.18, 2.22 and 2.01 V (tt, ss_cold, ff_hot) on the first rise, before the
-limiter's shunt turns on.
+At 13 dB above the nominal source the receiver completes its cold start and connects the
+chip at tt (ready at 7.75 us, rail at most 1.53 V) and ff_hot (5.50 us, 1.43 V). At ss_cold
+ready never rises, so the bench prints a failing value. vrect peaks at 2.07, 2.09 and 1.45 V
+(tt, ss_cold, ff_hot) before the limiter's shunt turns on.
 
 The plan's block budgets are held as rows of the project's own:
 
@@ -75,13 +76,13 @@ The plan's block budgets are held as rows of the project's own:
 | bank_unit_q, large signal | at least 30 | 49.3, 48.0 | 41.2, 40.0 | 55.5, 54.2 | met |
 | bank_off_ratio, large signal | at most 0.30 | 0.152, 0.168 | 0.153, 0.160 | 0.144, 0.176 | met |
 | bank_range_low, bank_range_high | 10.88 pF, 12.77 pF | | 9.02 | 13.49 | met |
-| boot_release | at most 1.5 us | no release in 3 us | no release | no release | open |
-| boot_cold_run | at most 40 us | not reached | not reached | not reached | open |
-| boot_step | -2 to 2 units | 0.43 | 3.69 | -2.61 | open |
-| boot_residual_q | at least 100 | 278 | 272 | 274 | met |
-| boot_power_off | at most 2 uW | 3.52 | 3.19 | 3.76 | open |
-| boot_clamp (1.5 V drive) | at most 1.95 V | 1.87 | 1.93 | 1.82 | met |
-| boot_reverse | at most 100 nA | 72 | 1.8 | 723 | open at ff_hot |
+| boot_release | at most 1.5 us | 1.448 | no release in 3 us | 1.337 | open at ss_cold |
+| boot_cold_run | at most 40 us | stops at 1.05 V | stops at 0.30 V | stops at 0.75 V | open |
+| boot_step | -2 to 2 units | 0.27 | 3.34 | -2.86 | open |
+| boot_residual_q | at least 100 | 1198 | 1143 | 1080 | met |
+| boot_power_off | at most 2 uW | 1.63 | 1.61 | 1.94 | met |
+| boot_clamp (1.5 V drive) | at most 1.95 V | 1.80 | 1.90 | 1.68 | met |
+| boot_reverse | at most 100 nA | 0.0012 | 0.0012 | 0.0019 | met |
 | feed_current, feed_reverse | at least 5 uA, at most 100 nA | 23.3, 0.9 | 17.5, 2.3 | 30.4, -91 | met |
 | soft_switch_current | at least 25 uA | | 26.4 | | met |
 | strong_switch_drop | at most 5 mV | 2.44 | | | met |
@@ -92,21 +93,24 @@ The plan's block budgets are held as rows of the project's own:
 | sampler_errors | 0 | 0 | 0 | 2 | open at ff_hot |
 | sampler_decision | at most 20 ns | 9.8 | 24.9 | 4.2 | open at ss_cold |
 | rectifier_stage_conducts (0.4 V) | at most 3000 ohm | 1758 | 2629 | 1183 | met |
-| rectifier_start (locked), rectifier_efficiency, rectifier_rail | 2 us, 30%, 0.93 V | no start | no start | no start | open |
+| rectifier_start (locked) | at most 2.0 us | 1.80 | 2.27 | 1.73 | open at ss_cold |
+| rectifier_efficiency (locked at 22% in the rectifier's own configuration) | at least 30% | 41.5 | 42.2 | 29.1 | open at ff_hot |
+| rectifier_rail | at least 0.93 V | 1.030 | 0.838 | 0.948 | open at ss_cold |
 | logic_bench, logic_reset (locked) | 0 failures, 0 unknown outputs | 0, 0 | | | met (400 cases) |
 
 Both planted faults (the reset's sink and the search's one-sided climb) were caught in that
-run. The bank's coverage with a 3.3 pF stand-in for the rest of the tank is 21.0%, 28.0% and
-12.9% at tt, ss_cold and ff_hot (`signoff sim` of this commit), against 8%.
+run. The reset's fault patch was refreshed for the new reset, and a copy of this commit with
+it applied releases at 0.692 V at tt (reset bench, `signoff sim`), below the locked window.
+The bank's coverage with a 3.3 pF stand-in for the rest of the tank is 21.0%, 28.0% and
+12.9% at tt, ss_cold and ff_hot, against 8%.
 
-The CI run's cost was not measured as one run of this commit. The first clean-clone run of
-`.ci/run` (commit abf1106) took 45 minutes on 8 cores and 199 CPU minutes while other runs
-shared the machine, and its receiver runs were ended early. In this commit a startup run that
-stops after 4 us takes about 20 CPU minutes, an overdrive run about 45, the rectifier bench
-10 to 18 and the boot bench about 6 a corner (each `signoff sim` run above), so a CI run needs
-about 330 CPU minutes and about an hour on 8 cores, against the budgets of 160 CPU minutes and
-30 minutes. On a 2-core machine it would not finish within CI's 120 minutes. This is listed
-(cpu_budget).
+The CI run's cost has not been measured as one run of this commit. The last clean-clone run
+of `.ci/run` before it (commit 5f31e98) passed in 50 minutes on 8 cores. In this commit's
+`signoff sim` runs, made while up to ten simulations shared the 8 cores, a startup run took
+about 12 minutes (each stops near 4 us), an overdrive run 22 to 28, the rectifier bench about
+9 and the start-up rectifier's bench at tt over 20 (its cold tank runs to 40 us), so a CI run
+needs well over 160 CPU minutes and more than 30 minutes on 8 cores. On a 2-core machine it
+would not finish within CI's 120 minutes. This is listed (cpu_budget).
 
 ## Commands
 
@@ -131,8 +135,8 @@ failed stands in signoff/pending, which `make check` prints.
 | Block | File | Content |
 |---|---|---|
 | bank | circuit/bank.spice | fixed MIM and 31 floating units (MIM, nfet_01v8_lvt switch, MIM) in binary-weighted bits; an open unit's floating nodes rest at vss on the switch's junctions |
-| rectifier | circuit/rectifier.spice | four cross-coupled stages, NMOS body tied to source in deep n-well, threshold-compensated gates |
-| boot | circuit/boot.spice | start-up capacitance removed by startup_off, eight-stage native pump with its drive cut by off, hold clamp and one-way boot switch |
+| rectifier | circuit/rectifier.spice | four cross-coupled stages, NMOS body tied to source in deep n-well, threshold-compensated gates; a kick that fires on vdda's level throws the PMOS biases below vss, and pfet boosts charge the NMOS biases during vdda's rise |
+| boot | circuit/boot.spice | start-up capacitance removed by startup_off, ten-stage native pump whose drive switches follow vboot and are cut by off, hold clamp and one-way boot switch |
 | limiter | circuit/limiter.spice | shunt NMOS on vaux switched by a comparator between a long lvt diode stack and a pfet divider of vaux; vdda is not used, so the clamp does not move when the supply switch joins vdda to vaux |
 | por | circuit/por.spice | threshold stacks of lvt devices with a starved output inverter for por_n, and a second triple on the same pair with its own starved inverter for run, held low while the reset is asserted |
 | sampler | circuit/sampler.spice | two 0.5 pF holds, StrongARM latch and SR latch |
