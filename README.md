@@ -104,13 +104,14 @@ it applied releases at 0.692 V at tt (reset bench, `signoff sim`), below the loc
 The bank's coverage with a 3.3 pF stand-in for the rest of the tank is 21.0%, 28.0% and
 12.9% at tt, ss_cold and ff_hot, against 8%.
 
-The CI run's cost has not been measured as one run of this commit. The last clean-clone run
-of `.ci/run` before it (commit 5f31e98) passed in 50 minutes on 8 cores. In this commit's
-`signoff sim` runs, made while up to ten simulations shared the 8 cores, a startup run took
-about 12 minutes (each stops near 4 us), an overdrive run 22 to 28, the rectifier bench about
-9 and the start-up rectifier's bench at tt over 20 (its cold tank runs to 40 us), so a CI run
-needs well over 160 CPU minutes and more than 30 minutes on 8 cores. On a 2-core machine it
-would not finish within CI's 120 minutes. This is listed (cpu_budget).
+The clean-clone run of `.ci/run` with an empty HOME on commit 0d34d18, whose circuits, benches
+and configurations are those of this commit, took 33 minutes 56 seconds on 8 cores and 188 CPU
+minutes (user and system time), against the budgets of 30 minutes and 160 CPU minutes. It ended
+SIGNOFF OPEN on every configuration, with both planted faults caught. Its receiver runs are
+short only because no corner reaches run: every startup run stops near 4 us (the tt run with a
+time step too small), and a startup run that goes on to ready and efficiency would take over an
+hour. On a 2-core machine the run would take more than 90 minutes. This is listed
+(cpu_budget).
 
 ## Commands
 
