@@ -1,65 +1,43 @@
 .subckt por vdda por_n run vss
 
-* threshold stacks
-* short channel, so the pair's higher threshold carries the process term
-xfast1 vdda vdda f1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* equal to xfast1, f1 sits near half of vdda
-xfast2 f1 f1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* wide, about 1 nA at release
-xslow1 vdda vdda s1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* same as xslow1
-xslow2 s1 s1 s2 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* same as xslow1, mirror input of the sinks
-xslow3 s2 s2 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* reference triple
+* long and narrow, a fraction of a nanoampere at the release; t2 sits at 0.28 of vdda at every corner
+xtriple1 vdda vdda t1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xtriple2 t1 t1 t2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xtriple3 t2 t2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* ramp dividers
-* the stacks alone lag a 10 us ramp by over 100 mV, so these capacitors move f1, s1 and s2 in the dc ratios
-* 160 fF, ratio set by f1 at 0.46 of vdda
-xcapfast1 vdda f1 sky130_fd_pr__cap_mim_m3_1 w=10 l=8
-* 184 fF
-xcapfast2 f1 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=9.2
-* 146 fF, ratios set by s1 at 0.61 and s2 at 0.28 of vdda
-xcapslow1 vdda s1 sky130_fd_pr__cap_mim_m3_1 w=10 l=7.3
-* 168 fF
-xcapslow2 s1 s2 sky130_fd_pr__cap_mim_m3_1 w=10 l=8.4
-* 190 fF
-xcapslow3 s2 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=9.5
+* ramp divider
+* the triple carries too little to follow a ramp, so these capacitors hold t1 and t2 at the
+* triple's own dc ratios (0.613 and 0.280); the bottom one is about 24 fF short for the sink gates
+* 740 fF
+xcap1 vdda t1 sky130_fd_pr__cap_mim_m3_1 w=10 l=37.04
+* 861 fF
+xcap2 t1 t2 sky130_fd_pr__cap_mim_m3_1 w=10 l=43.05
+* 1 pF
+xcap3 t2 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=50
 
-* pull-up from the pair
-* two in series copy about half the pair current
-xcopy1 p f1 q vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* same as xcopy1
-xcopy2 q f1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* minimum size keeps node p light
-xmirror p p vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* twice xmirror
-xsource a p vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-* smallest capacitor, 2 fF
-* node p lags a fast ramp more at ss than the comparator does, and this capacitor holds it back by the same measure
-xcapmirror p vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-
-* pull-down from the triple
-* minimum size, keeps the wide sink drains off node a
-xcascode a vdda c vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* about 1.6 times xslow3, sets the release
-xsink c s2 vss vss sky130_fd_pr__nfet_01v8_lvt w=6.25 l=0.2 ad=1.81 as=1.81 pd=13.1 ps=13.1
+* comparator
+* the release is where this pfet's current, in weak inversion at vdda, overtakes the sinks' copy
+* of the triple; its threshold and the lvt stack move together over process, and the ratio of
+* the two is chosen where the release does not move with temperature
+xpull a vss vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=0.85 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* gate on t1 holds c near 0.2 V, so the sinks' wide drains stay off node a
+xcascode a t1 c vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* a third of the pull-down, always on
+xsink c t2 vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * hysteresis
-* minimum size switch, closed in reset
+* closed in reset, so the pull-down is three times stronger until the release
 xswitch c b h vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* twice xsink, triples the pull-down in reset
-xhyst h s2 vss vss sky130_fd_pr__nfet_01v8_lvt w=12.5 l=0.2 ad=3.63 as=3.63 pd=25.6 ps=25.6
+xhyst h t2 vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * output
-* minimum size, light load on node a
+* a rests near c in reset; the long nfet puts the first threshold well above it, so b is at vdda
 xinv1p b a vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* minimum size
-xinv1n b a vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* longer pfet, so x stays low near 0.3 V at ff and 70 C
-xinv2p x b vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xinv1n b a vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * 1 um channel limits the crowbar current while b moves slowly
+xinv2p x b vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xinv2n x b vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* four more stages sharpen the release edge, which took about 150 ns from two
 xinv3p y x vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xinv3n y x vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xinv4p z y vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -67,17 +45,23 @@ xinv4n z y vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 p
 xinv5p w z vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xinv5n w z vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * longer pfet, so por_n stays low at a low supply
-* at l 0.15 por_n followed vdda up from 0.3 V at ff and 70 C
 xinv6p por_n w vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xinv6n por_n w vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
+* pair for run's pull-up
+xfast1 vdda vdda f1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xfast2 f1 f1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* 160 and 184 fF, f1 at 0.46 of vdda on a ramp
+xcapfast1 vdda f1 sky130_fd_pr__cap_mim_m3_1 w=10 l=8
+xcapfast2 f1 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=9.2
+
 * wire estimates
+cw_t1 t1 vss 1f
+cw_t2 t2 vss 1f
 cw_f1 f1 vss 1f
-cw_s1 s1 vss 1f
-cw_s2 s2 vss 1f
-cw_p p vss 0.5f
 cw_a a vss 1f
 cw_c c vss 1f
+cw_h h vss 0.5f
 cw_b b vss 1f
 cw_x x vss 0.5f
 cw_y y vss 0.5f

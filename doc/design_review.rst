@@ -44,8 +44,12 @@ Findings of the first review
    * - DR4
      - Power-on reset spread exceeds the 0.70 to 0.90 V window.
      - serious
-     - Stack of long lvt devices, no pfet_01v8 setting the threshold.
-     - por bench at every corner (por_release row). Release at 0.763, 0.830 and 0.851 V at tt, ss_cold and ff_hot (met). A re-assert is found only at ff_hot (0.459 V), and the release in the whole receiver came at 0.66 V, because it depends on the ramp (both listed in the failure notes).
+     - A pfet_01v8 in weak inversion at vdda against a copy of an lvt triple, whose
+       thresholds move together over process; the copy ratio is set where the release does
+       not move with temperature. This departs from the plan's lvt-only stack.
+     - por bench in the main configuration and in the reset configuration (por_release).
+       Release at 0.836, 0.838 and 0.806 V at tt, ss_cold and ff_hot and 0.777 to 0.874 V at
+       0 C and 70 C (met). A re-assert is found only at ff_hot and tt at 70 C (listed).
    * - DR5
      - Bank switch cannot give both a high Q and a small off state.
      - serious
@@ -172,11 +176,11 @@ does not start with vdda rising under the carrier. Block results come from the c
    * - DR15
      - The reset's release depends on the supply's rise, and it does not re-assert.
      - serious
-     - Not fixed yet: a DC-set release without capacitive dividers. The reset bench now
-       has the quasi-static ramp and the receiver-like rise as cases.
+     - MIM dividers hold the triple at its own dc ratios on a ramp, so the ramp and the dc
+       release differ only by the comparator's lag. No re-assert mechanism yet.
      - por bench (por_release_slow, por_release_shaped, por_reassert, por_glitch):
-       not met; the quasi-static release is 0.598 V at ss_cold, and there is no re-assert at tt
-       and ss_cold. A DC-set design needs a flat reference (doc/failures.rst).
+       quasi-static release 0.773, 0.791 and 0.773 V at tt, ss_cold and ff_hot (met); no
+       re-assert at tt and ss_cold (listed).
    * - DR16
      - The start-up rectifier keeps drawing power after ready.
      - serious
@@ -322,3 +326,9 @@ the plan's, so it is kept here with its numbers until the plan is changed and re
        microamperes at 0.32 V differential; a small rectifier stage above vrect that
        feeds vdda; less loss in the start-up path at the cold tuning.
      - startup (startup_run_time): not reached.
+   * - DR36
+     - Typical silicon at 0 C and 70 C and slow at 70 C: release 1.00 to 0.54 V, run
+       never rose at 70 C.
+     - serious
+     - New release comparator (DR4); run unchanged.
+     - reset configuration: release met, run open.

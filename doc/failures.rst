@@ -380,6 +380,53 @@ A DC-set release from lvt stacks alone cannot follow a 10 us ramp
    against the block's 100 nA. The reset keeps its present design, and every row that it
    misses stays listed.
 
+Reset release moved with temperature
+   The reset bench runs temperature only with the process corners, so typical silicon at 0 C
+   and 70 C and slow silicon at 70 C were never simulated. There the second reset released at
+   1.002 V (tt, 0 C), 0.538 V (tt, 70 C) and 0.572 V (ss, 70 C) on the 10 us ramp, and run never
+   rose at 70 C. Both thresholds compared lvt stacks with each other, and in weak inversion such
+   a comparison trips at a supply set by temperature, not by threshold voltage. The reset now
+   compares a pfet_01v8 in weak inversion at vdda with a copy of an lvt triple's current. Over
+   process the two thresholds move together, and the copy ratio was chosen where the trip does
+   not move with temperature (dc sweeps of the whole reset of one sizing at five corners: 0.657
+   to 0.693 V). The triple carries only picoamperes, so MIM dividers hold t1
+   and t2 at its dc ratios on a ramp. The reset configuration now runs the bench at those
+   corners. The release is 0.777 to 0.874 V on the 10 us ramp and 0.716 to 0.812 V
+   quasi-static over tt, ss_cold, ff_hot and the four corners of the reset configuration.
+   With an estimated 240 fF of the feed's gates on por_n and vdda from 10 ohm (copy of the bench
+   at nine corners) the release comes 40 to 90 mV later, 0.817 to 0.940 V, because the last
+   inverter's 0.25 um pfet charges that load slowly. A 2 um pfet there brought it to 0.802 to
+   0.907 V but let por_n follow vdda to 0.16 of it at a low supply, so it was not taken. The
+   receiver's startup_release row covers the loaded case.
+
+The sinks' drains loaded node a through a cascode gated at vdda
+   A copy of the reset bench at tt and 0 C, with node a, the cascode's source c and both
+   comparator currents saved, showed the pfet's current passing the sinks' at 0.67 V while node
+   a rose by only 80 mV as vdda went on to 0.80 V. The cascode, with its gate on vdda, sat in
+   triode, so a and c moved together and the sinks' wide drains were on node a. Its gate now
+   sits on t1, which holds c near 0.2 V, and with the same sizes the ramp release there moved
+   from 0.862 to 0.834 V.
+
+Node a rested at the first inverter's threshold
+   With the cascode on t1, node a rests near c in reset, about 0.3 V, and with a short nfet in
+   the first inverter b sat at 0.2 to 0.4 V instead of vdda (copies of the bench at tt, 0 C and
+   25 C). A 1 um nfet there puts the threshold well above a's resting level, and b now follows
+   vdda until the release.
+
+Run detector attempts
+   Four run detectors were tried to make run rise at 70 C, each with copies of the reset bench
+   at nine corners. A copy of the reset's comparator on a scaled supply (its pfet gated from t2,
+   its sinks from the bottom of a quad of lvt devices) trips in dc at 0.91 to 1.06 V, but the
+   quad's bottom node sits near 0.2 V, where the sinks carry picoamperes, so the pfet's drain
+   junction current on the ramp alone lifted node a and run rose with the release. With a clamp,
+   a sense device and a mirrored load the comparison became one against the load: it rose at 1.01
+   to 1.22 V, about 2.6 mV lower per kelvin, and at ff it fell at or above its rise. A
+   pfet at vdda against a larger copy of t2 rose at 0.88 to 0.97 V, and above about 1.0 V its
+   pfet leaves weak inversion, so with a larger copy it never rose at 70 C. A pfet added to the
+   earlier run detector's pull-up gave a rise of 0.96 to 1.05 V, but no fall at seven of the nine
+   corners, and took the reset's current at 1.0 V to 130 nA. run keeps the earlier detector, and
+   its rise at 70 C is listed.
+
 Sampler
 -------
 
@@ -480,8 +527,10 @@ run rises at the release in the receiver at tt
    plateau the run detector's ramp divider holds its triple's lower node under its DC
    level, so the pair's copy wins and only the reset held run low. The search then
    started at 0.76 V, the first edge took vdda and vboot down to 0.43 V, and the transient
-   stopped at the clock edge at 4.0 us. The reset bench does not print run on its shaped
-   rise. This is open.
+   stopped at the clock edge at 4.0 us. With the reset's pfet comparator the startup bench
+   at tt releases at 2.60 us with vdda at 0.846 V, run stays low, and the bench stops at
+   4 us as it should with vdda at 1.04 V. The run detector is unchanged and the reset bench
+   does not print run on its shaped rise, so the case stays listed (run_glitch).
 
 The rail passes 1.95 V under overdrive at tt
    At 13 dB above the nominal source the receiver connects the chip at tt and ff_hot, but at

@@ -48,7 +48,7 @@ Steady loads
      - 0.13 uA at 1.1 V
      - Clock input only, 15 fF at 8 MHz, plus 2 nA of leakage
    * - Reset, with run's detector
-     - 0.13 uA at 1.0 V
+     - 0.09 uA at 1.0 V, tt
      - por bench, idd_na
    * - Feed comparator and reference
      - about 0.3 uA from vdda

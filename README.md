@@ -40,39 +40,36 @@ signoff/pending.
 | main_function_typical, main_function | at least 0.9 V | no rail | no rail | no rail | open |
 | startup_time | at most 12 us | no ready | no ready | no ready | open |
 | rail_current, efficiency | at most 4 uA, at least 22% | not reached | not reached | not reached | open |
-| startup_release, startup_release_time | 0.70 to 0.90 V, at most 1.5 us | run stopped at 4.0 us | no release (vdda at most 0.675 V) | 0.853 V at 2.22 us | open |
-| highest vrect in the first 4 us | | | 0.023 V | 0.915 V | |
-| overdrive | at most 1.95 V | 1.53 | no ready | 1.43 | open at ss_cold |
+| startup_release, startup_release_time | 0.70 to 0.90 V, at most 1.5 us | 0.846 V at 2.60 us | no release (vdda at most 0.675 V) | 0.818 V at 2.08 us | open |
+| highest vrect in the first 4 us | | 1.06 V | 0.023 V | 0.915 V | |
+| overdrive | at most 1.95 V | 1.47 | no ready | 1.43 | open at ss_cold |
 
 Without a release and run within 4 us the startup bench stops there and prints failing
-values for every later figure, with the reason in its log. At ff_hot the start-up rectifier
-now brings the reset to its release at 2.22 us and the main rectifier starts (vrect 0.91 V
-at 4 us), but vdda stops at 1.03 V, below run's rise. At ss_cold vdda stops at 0.675 V
-before the release. At tt the run stops with a time step too small at 4.0 us: a copy of the
-deck with its nodes saved showed the reset releasing near 2.5 us at 0.76 V, run rising with
-it far below its threshold, and the first edge taking vdda to 0.43 V (Design failures, Whole
-receiver). A diagnostic copy with the main rectifier's bias pin on an ideal 0.9 V rail had
-shown the obstacle that remains once the blocks start in time: at the cold tuning vrect idles
-near 1.02 V with the tank at 0.32 V differential, and neither the feed nor the start-up pump
-lifts vdda to run (Design review, DR35).
+values for every later figure, with the reason in its log. At tt and ff_hot the start-up
+rectifier brings the reset to its release (2.60 and 2.08 us) and the main rectifier starts
+(vrect reaches 1.06 and 0.92 V within 4 us), but vdda stops at 1.04 and 1.03 V, below run's rise. At
+ss_cold vdda stops at 0.675 V before the release. A diagnostic copy with the main rectifier's
+bias pin on an ideal 0.9 V rail had shown the obstacle that remains once the blocks start in
+time: at the cold tuning vrect idles near 1.02 V with the tank at 0.32 V differential, and
+neither the feed nor the start-up pump lifts vdda to run (Design review, DR35).
 
 At 13 dB above the nominal source the receiver completes its cold start and connects the
-chip at tt (ready at 7.75 us, rail at most 1.53 V) and ff_hot (5.50 us, 1.43 V). At ss_cold
-ready never rises, so the bench prints a failing value. vrect peaks at 2.07, 2.09 and 1.45 V
+chip at tt (ready at 7.25 us, rail at most 1.47 V) and ff_hot (5.50 us, 1.43 V). At ss_cold
+ready never rises, so the bench prints a failing value. vrect peaks at 2.05, 2.09 and 1.45 V
 (tt, ss_cold, ff_hot) before the limiter's shunt turns on.
 
 The plan's block budgets are held as rows of the project's own:
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| por_release (locked) | 0.70 to 0.90 V | 0.771 | 0.840 | 0.850 | met |
-| por_release_slow | 0.70 to 0.90 V | 0.861 | 0.615 | 0.856 | open at ss_cold |
-| por_release_shaped | 0.70 to 0.90 V | 0.737 | 0.789 | 0.865 | met |
+| por_release (locked) | 0.70 to 0.90 V | 0.836 | 0.838 | 0.806 | met |
+| por_release_slow | 0.70 to 0.90 V | 0.773 | 0.791 | 0.773 | met |
+| por_release_shaped | 0.70 to 0.90 V | 0.799 | 0.796 | 0.787 | met |
 | por_glitch | at most 0.1 | 0.055 | 0.057 | 0.052 | met |
-| por_reassert | at least 80 mV | no re-assert | no re-assert | 405 | open |
-| run_rise | 1.00 to 1.20 V | 1.171 | 1.322 | 1.135 | open at ss_cold |
+| por_reassert | at least 80 mV | no re-assert | no re-assert | 188 | open |
+| run_rise | 1.00 to 1.20 V | 1.171 | 1.321 | 1.135 | open at ss_cold |
 | run_fall | at least 0.95 V | 1.037 | 1.242 | 1.027 | met |
-| por_current | at most 100 nA | 91.2 | | | met |
+| por_current | at most 100 nA | 93.5 | | | met |
 | bank_unit_q, large signal | at least 30 | 49.3, 48.0 | 41.2, 40.0 | 55.5, 54.2 | met |
 | bank_off_ratio, large signal | at most 0.30 | 0.152, 0.168 | 0.153, 0.160 | 0.144, 0.176 | met |
 | bank_range_low, bank_range_high | 10.88 pF, 12.77 pF | | 9.02 | 13.49 | met |
@@ -98,9 +95,25 @@ The plan's block budgets are held as rows of the project's own:
 | rectifier_rail | at least 0.93 V | 1.030 | 0.838 | 0.948 | open at ss_cold |
 | logic_bench, logic_reset (locked) | 0 failures, 0 unknown outputs | 0, 0 | | | met (400 cases) |
 
-Both planted faults (the reset's sink and the search's one-sided climb) were caught in that
-run. The reset's fault patch was refreshed for the new reset, and a copy of this commit with
-it applied releases at 0.692 V at tt (reset bench, `signoff sim`), below the locked window.
+The reset also has a configuration of its own, signoff/reset.toml, which runs its bench at
+typical silicon at 0 C and 70 C, slow silicon at 70 C and fast silicon at 0 C. Its rows
+(`signoff run signoff/reset.toml` on this commit):
+
+| Row | Limit | tt, 0 C | tt, 70 C | ss, 70 C | ff, 0 C | Status |
+|---|---|---|---|---|---|---|
+| por_release | 0.70 to 0.90 V | 0.854 | 0.790 | 0.777 | 0.874 | met |
+| run_rise | 1.00 to 1.20 V | 1.162 | never rises | never rises | 1.016 | open at 70 C |
+
+The quasi-static release there is 0.800, 0.742, 0.716 and 0.812 V. The reset's release
+compares a pfet_01v8 in weak inversion at vdda with a copy of an lvt triple's current, and
+these two move together over process and temperature. The run detector is the earlier
+comparison of two lvt stacks, which rises with temperature past 1.95 V at 70 C (Design
+failures, Power-on reset and limiter).
+
+The search's fault (a one-sided climb) was caught in the clean-clone run named below. The
+reset's fault patch is new with this reset (its pull-up drawn ten times too wide), and a copy
+of this commit with it applied releases at 0.665 V at tt (reset bench, `signoff sim`), below
+the locked window.
 The bank's coverage with a 3.3 pF stand-in for the rest of the tank is 21.0%, 28.0% and
 12.9% at tt, ss_cold and ff_hot, against 8%.
 
@@ -127,7 +140,9 @@ open items):
 
 `signoff` is a tool that the project needs: it is installed on the chip machine, and it
 judges what the project built against the locked limits in signoff/okatune.limits.toml,
-signoff/rectifier.limits.toml and signoff/bank.limits.toml.
+signoff/rectifier.limits.toml and signoff/bank.limits.toml. signoff/reset.toml, which is not
+locked, holds the reset's own rows at typical silicon at 0 C and 70 C, slow silicon at 70 C and
+fast silicon at 0 C.
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
 failed stands in signoff/pending, which `make check` prints.
 
@@ -139,7 +154,7 @@ failed stands in signoff/pending, which `make check` prints.
 | rectifier | circuit/rectifier.spice | four cross-coupled stages, NMOS body tied to source in deep n-well, threshold-compensated gates; a kick that fires on vdda's level throws the PMOS biases below vss, and pfet boosts charge the NMOS biases during vdda's rise |
 | boot | circuit/boot.spice | start-up capacitance removed by startup_off, ten-stage native pump whose drive switches follow vboot and are cut by off, hold clamp and one-way boot switch |
 | limiter | circuit/limiter.spice | shunt NMOS on vaux switched by a comparator between a long lvt diode stack and a pfet divider of vaux; vdda is not used, so the clamp does not move when the supply switch joins vdda to vaux |
-| por | circuit/por.spice | threshold stacks of lvt devices with a starved output inverter for por_n, and a second triple on the same pair with its own starved inverter for run, held low while the reset is asserted |
+| por | circuit/por.spice | a pfet_01v8 in weak inversion at vdda against a copy of an lvt triple held at its dc ratios by MIM dividers, with switched hysteresis and six inverters to por_n; run from an lvt pair against its own triple with a starved inverter, held low while the reset is asserted |
 | sampler | circuit/sampler.spice | two 0.5 pF holds, StrongARM latch and SR latch |
 | power_switch | circuit/power_switch.spice | soft and strong switches, supply switch, the one-way current-limited feed from vaux into vdda, calibration load |
 | drivers | circuit/drivers.spice | bank gate drivers and level shifters for the switches on vrect |
@@ -170,11 +185,12 @@ rectifier, limiter, reset, sampler, drivers or power switch.
 
 | Change | Reason |
 |---|---|
+| The reset's release is set by a pfet_01v8's threshold against an lvt triple, and MIM dividers hold the triple's ratios on a ramp | two lvt stacks alone trip at a supply that moves with temperature, and the lvt triple alone carries too little to follow a 10 us ramp (Design failures, Power-on reset and limiter) |
 | Separate ports bootp and bootn for the start-up rectifier | the startup bench measures the power into the start-up rectifier after ready through its own 0 V probes |
 | The calibration load is 40 kohm during the search, and the connect window is 50 mV, not 150 mV | a lighter load and the wider window are not built yet (doc/vdda_ledger.rst, doc/failures.rst) |
 | The bank's fixed part is 3.77 pF, below the plan's 5.1 to 6.3 pF | the start-up capacitance's residual of 2.7 pF stays across the tank |
 | The receiver benches step at 40 ps, 25 points a carrier period, against the plan's 50 | at 50 points a whole-receiver run takes about twice as long |
-| 358 MOS devices in the receiver against 220 | the rectifier's bias network, the sampler's bootstrapped switches and the skewed bank drivers; not reduced yet |
+| 411 MOS devices in the receiver against 220 | the rectifier's bias network, the sampler's bootstrapped switches and the skewed bank drivers; not reduced yet |
 
 ## Documents
 
