@@ -21,7 +21,7 @@ xcap3 t2 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=50
 * of the triple; its threshold and the lvt stack move together over process, and the ratio of
 * the two is chosen where the release does not move with temperature
 xpull a vss vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=0.85 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* gate on t1 holds c near 0.2 V, so the sinks' wide drains stay off node a
+* gate on t1, not vdda, so c stays near 0.1 V while a rises and the sinks' wide drains stay off a
 xcascode a t1 c vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * a third of the pull-down, always on
 xsink c t2 vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
@@ -32,7 +32,8 @@ xswitch c b h vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd
 xhyst h t2 vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * output
-* a rests near c in reset; the long nfet puts the first threshold well above it, so b is at vdda
+* a rests at 0.1 to 0.2 V in reset; the long nfet puts the first threshold above it, so b
+* follows vdda from about 0.65 V
 xinv1p b a vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xinv1n b a vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * 1 um channel limits the crowbar current while b moves slowly

@@ -404,14 +404,14 @@ The sinks' drains loaded node a through a cascode gated at vdda
    comparator currents saved, showed the pfet's current passing the sinks' at 0.67 V while node
    a rose by only 80 mV as vdda went on to 0.80 V. The cascode, with its gate on vdda, sat in
    triode, so a and c moved together and the sinks' wide drains were on node a. Its gate now
-   sits on t1, which holds c near 0.2 V, and with the same sizes the ramp release there moved
+   sits on t1, which holds c near 0.1 V, and with the same sizes the ramp release there moved
    from 0.862 to 0.834 V.
 
 Node a rested at the first inverter's threshold
-   With the cascode on t1, node a rests near c in reset, about 0.3 V, and with a short nfet in
-   the first inverter b sat at 0.2 to 0.4 V instead of vdda (copies of the bench at tt, 0 C and
-   25 C). A 1 um nfet there puts the threshold well above a's resting level, and b now follows
-   vdda until the release.
+   In reset node a rests 0.1 to 0.35 V above vss, and with a 0.15 or 0.5 um nfet in the first
+   inverter b sat at 0.2 to 0.4 V instead of vdda (copies of the bench at tt, 0 C and 25 C). A
+   1 um nfet there puts the threshold above a's resting level, and b now follows vdda from
+   about 0.65 V to the release.
 
 Run detector attempts
    Four run detectors were tried to make run rise at 70 C, each with copies of the reset bench
