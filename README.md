@@ -110,20 +110,19 @@ these two move together over process and temperature. The run detector is the ea
 comparison of two lvt stacks, which rises with temperature past 1.95 V at 70 C (Design
 failures, Power-on reset and limiter).
 
-The search's fault (a one-sided climb) was caught in the clean-clone run named below. The
-reset's fault patch is new with this reset (its pull-up drawn ten times too wide), and a copy
-of this commit with it applied releases at 0.665 V at tt (reset bench, `signoff sim`), below
-the locked window.
+Both planted faults (the reset's pull-up drawn ten times too wide and the search's one-sided
+climb) were caught in the clean-clone run named below. A copy of this commit with the reset's
+fault applied releases at 0.665 V at tt (reset bench, `signoff sim`), below the locked window.
 The bank's coverage with a 3.3 pF stand-in for the rest of the tank is 21.0%, 28.0% and
 12.9% at tt, ss_cold and ff_hot, against 8%.
 
-The clean-clone run of `.ci/run` with an empty HOME on commit 0d34d18, whose circuits, benches
-and configurations are those of this commit, took 33 minutes 56 seconds on 8 cores and 188 CPU
-minutes (user and system time), against the budgets of 30 minutes and 160 CPU minutes. It ended
-SIGNOFF OPEN on every configuration, with both planted faults caught. Its receiver runs are
-short only because no corner reaches run: every startup run stops near 4 us (the tt run with a
-time step too small), and a startup run that goes on to ready and efficiency would take over an
-hour. On a 2-core machine the run would take more than 90 minutes. This is listed
+The clean-clone run of `.ci/run` with an empty HOME on commit 0b85891, whose circuits, benches
+and configurations are those of this commit (later commits change only comments and documents),
+took 38 minutes 4 seconds on 8 cores and 208 CPU minutes (user and system time), against the
+budgets of 30 minutes and 160 CPU minutes. It ended SIGNOFF OPEN on every configuration, with
+both planted faults caught. Its receiver runs are short only because no corner reaches run:
+every startup run stops at 4 us, and a startup run that goes on to ready and efficiency would
+take over an hour. On a 2-core machine the run would take about 105 minutes. This is listed
 (cpu_budget).
 
 ## Commands
