@@ -47,8 +47,8 @@ signoff/pending.
 Without a release and run within 4 us the startup bench stops there and prints failing
 values for every later figure, with the reason in its log. At tt and ff_hot the start-up
 rectifier brings the reset to its release (2.60 and 2.08 us) and the main rectifier starts
-(vrect reaches 1.06 and 0.92 V within 4 us), but vdda stops at 1.04 and 1.03 V, below run's rise. At
-ss_cold vdda stops at 0.675 V before the release. A diagnostic copy with the main rectifier's
+(vrect reaches 1.06 and 0.92 V within 4 us), but vdda stops at 1.04 and 1.03 V, below run's
+rise. At ss_cold vdda stops at 0.675 V before the release. A diagnostic copy with the main rectifier's
 bias pin on an ideal 0.9 V rail had shown the obstacle that remains once the blocks start in
 time: at the cold tuning vrect idles near 1.02 V with the tank at 0.32 V differential, and
 neither the feed nor the start-up pump lifts vdda to run (Design review, DR35).
@@ -139,9 +139,8 @@ open items):
 
 `signoff` is a tool that the project needs: it is installed on the chip machine, and it
 judges what the project built against the locked limits in signoff/okatune.limits.toml,
-signoff/rectifier.limits.toml and signoff/bank.limits.toml. signoff/reset.toml, which is not
-locked, holds the reset's own rows at typical silicon at 0 C and 70 C, slow silicon at 70 C and
-fast silicon at 0 C.
+signoff/rectifier.limits.toml and signoff/bank.limits.toml. signoff/reset.toml is not locked
+and holds the reset's own corners and rows (Results).
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
 failed stands in signoff/pending, which `make check` prints.
 
