@@ -116,9 +116,9 @@ fault applied releases at 0.665 V at tt (reset bench, `signoff sim`), below the 
 The bank's coverage with a 3.3 pF stand-in for the rest of the tank is 21.0%, 28.0% and
 12.9% at tt, ss_cold and ff_hot, against 8%.
 
-The clean-clone run of `.ci/run` with an empty HOME on commit 0b85891, whose circuits, benches
-and configurations are those of this commit (later commits change only comments and documents),
-took 38 minutes 4 seconds on 8 cores and 208 CPU minutes (user and system time), against the
+The clean-clone run of `.ci/run` with an empty HOME on commit c815780, whose circuits, benches
+and configurations are those of this commit (later commits change only documents), took
+37 minutes 58 seconds on 8 cores and 205 CPU minutes (user and system time), against the
 budgets of 30 minutes and 160 CPU minutes. It ended SIGNOFF OPEN on every configuration, with
 both planted faults caught. Its receiver runs are short only because no corner reaches run:
 every startup run stops at 4 us, and a startup run that goes on to ready and efficiency would
