@@ -28,10 +28,10 @@ then connected and the search's clock stopped.
 The receiver does not yet complete a cold start at the nominal source, so its main rows are
 open. Every block is a schematic with junction areas and estimated wire loads; nothing is
 drawn and the model is not built, so no figure comes from an extracted layout or the model.
-The bank, sampler, drivers and power switch figures come from the clean-clone run of `.ci/run`
+The bank, drivers and power switch figures come from the clean-clone run of `.ci/run`
 on commit abf1106 (`signoff run` of every configuration, corners tt, ss_cold and ff_hot), and
-those benches and blocks are unchanged since. The reset, limiter, rectifier and start-up
-rectifier changed after that run, so their figures and the receiver's come from `signoff sim`
+those benches and blocks are unchanged since. The reset, limiter, rectifier, start-up
+rectifier and the sampler's bench changed after that run, so their figures and the receiver's come from `signoff sim`
 runs of this commit's benches at each corner. Open rows and their reasons are in
 signoff/pending.
 
@@ -87,8 +87,10 @@ The plan's block budgets are held as rows of the project's own:
 | limiter_clamp (1 mA) | at most 1.90 V | 1.820 | 1.773 | 1.706 | met |
 | limiter_leakage (1.3 V) | at most 50 nA | 1.3 | 0.34 | 6.1 | met |
 | limiter_stability (locked) | at least 45 deg | 96.7 | 106.0 | 94.2 | met |
-| sampler_errors | 0 | 0 | 0 | 2 | open at ff_hot |
+| sampler_errors | 0 | 1 | 1 | 2 | open |
 | sampler_decision | at most 20 ns | 9.8 | 24.9 | 4.2 | open at ss_cold |
+| sampler_supply | 0 | 2 | 5 | 4 | open |
+| sampler_settle | at most 4 mV | 69 | 91 | 65 | open |
 | rectifier_stage_conducts (0.4 V) | at most 3000 ohm | 1758 | 2629 | 1183 | met |
 | rectifier_start (locked) | at most 2.0 us | 1.80 | 2.27 | 1.73 | open at ss_cold |
 | rectifier_efficiency (locked at 22% in the rectifier's own configuration) | at least 30% | 41.5 | 42.2 | 29.1 | open at ff_hot |
