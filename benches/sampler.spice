@@ -10,8 +10,8 @@ vdd_src vdda 0 pwl(0 0 20n 1.0 17200n 1.0
 + 19750n 1.7 20200n 1.7 20300n 1.6 20900n 1.6 21000n 1.9 21450n 1.9 21550n 1.8 22150n 1.8
 + 22250n 1.2 22700n 1.2 22800n 1.1 23400n 1.1 23500n 1.45 23950n 1.45 24050n 1.35 24650n 1.35
 + 24750n 1.7 25200n 1.7 25300n 1.6 25900n 1.6 26000n 1.9 26450n 1.9 26550n 1.8 27150n 1.8)
-* half of vdda, the level at which the latch clock is read
-bhalf half 0 v=0.5*v(vdda)
+* a tenth of vdda, where the latch clock starts to rise and before the strongarm's tail conducts
+btenth tenth 0 v=0.1*v(vdda)
 
 * vrect storage behind the rectifier source resistance
 vrect_src vrect_drive 0 pwl(
@@ -79,7 +79,7 @@ xdut vrect vout samp_a samp_b samp_vb strobe cmp vdda 0 sampler
 ccmp cmp 0 5f
 
 .control
-save v(cmp) v(strobe) v(vrect) v(vout) v(vdda) v(half) i(vdd_src) v(xdut.hold_a) v(xdut.hold_b) v(xdut.top_a) v(xdut.top_b) v(xdut.clock)
+save v(cmp) v(strobe) v(vrect) v(vout) v(vdda) v(tenth) i(vdd_src) v(xdut.hold_a) v(xdut.hold_b) v(xdut.top_a) v(xdut.top_b) v(xdut.clock)
 tran 50p 27.2u
 compose expect values 1 0 1 0 1 0 1 0 1 0 1 0
 let cases = length(expect)
@@ -142,7 +142,7 @@ while k lt supply_cases
   let k = k + 1
 end
 
-* both top plates against vrect when the latch clock rises, at every strobe of the bench
+* both top plates against vrect when the latch clock starts to rise, at every strobe of the bench
 let strobes = cases + supply_cases
 let k = 0
 while k lt strobes
@@ -151,7 +151,7 @@ while k lt strobes
     let t_strobe = 18126n + (k - cases) * 1.25u
   end
   let t_clock = -1
-  meas tran t_clock when v(xdut.clock)=v(half) rise=1 td=$&t_strobe
+  meas tran t_clock when v(xdut.clock)=v(tenth) rise=1 td=$&t_strobe
   if t_clock lt t_strobe
     let failed = failed + 1
     echo "no latch clock after strobe $&k"

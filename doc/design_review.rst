@@ -125,8 +125,8 @@ Cases of the second review
        print its highest voltage (vboot_max_v). At 1.5 V of drive vboot peaks at 1.73, 1.88 and 1.50 V at tt, ss_cold and ff_hot, and sits at 1.20 V or less at 0.45 V. With the boot switch open the start-up rectifier still draws 32 uW at tt against the 2% budget (listed as boot_power).
    * - R4
      - PMOS sampler switches cannot sample the low vrect of a detuned start.
-     - fixed, ff_hot open
-     - The holds sample through NMOS switches whose gates are bootstrapped by MIM above the sampled voltage, and the holds' bottom plates are reset to vdda, which removes vrect's common mode. The sampler bench makes no wrong decision over 0.3 to 1.9 V at tt and ss_cold, and two of eight at ff_hot (listed). The sampling error in the model's detuning sweep comes with the model.
+     - fixed, one window case open
+     - The holds sample through NMOS switches whose gates are bootstrapped by MIM above the sampled voltage. The sampler bench makes no wrong decision over 0.3 to 1.9 V at any corner; the vout window case 60 mV below a 1.9 V vrect is judged inside the window at every corner (listed). The sampling error in the model's detuning sweep comes with the model.
    * - R5
      - A short carrier gap during the search leaves a wrong code that is never re-tuned.
      - still open
@@ -332,3 +332,9 @@ the plan's, so it is kept here with its numbers until the plan is changed and re
      - serious
      - New release comparator (DR4); run unchanged.
      - reset configuration: release met, run open.
+   * - DR37
+     - Holds kept vrect less vdda; above 1.1 V the latch fired before the tops returned;
+       the overdrive climb wandered.
+     - serious
+     - Read nodes reset to vss on shift caps; latch delay follows the switches over vdda.
+     - sampler bench (sampler_supply, sampler_settle): met.

@@ -449,8 +449,38 @@ The latch fired before the top plates settled
    and 5 to 7 ns of strobe delay fixed it.
 
 Floating top plates drop when their switch opens
-   The drop of about 70 mV lets hold A leak up through its reset switch at ff_hot, which
-   gives two wrong decisions of eight there. This is open.
+   The drop of about 70 mV let hold A leak up through its pfet reset switch at ff_hot,
+   which gave two wrong decisions of eight there. The read nodes are now reset by nfets to
+   vss and sit near two thirds of vdda, and a top plate opens only after its read node's
+   charge is set, so its drop no longer reaches the decision.
+
+Holds kept vrect against vdda, and the latch fired early above 1.1 V
+   The sampler bench's supply cases (vdda 100 mV lower at the second sample, the trial
+   150 mV below the best) gave 2, 5 and 4 wrong decisions of eight at tt, ss_cold and
+   ff_hot, and top plates up to 69, 91 and 65 mV from vrect when the latch clock rose.
+   Each hold's bottom plate was reset to vdda, so a hold kept vrect less vdda at its own
+   sample, and the latch clock's delay chain (long-channel inverters near threshold) fell
+   from 8.9 ns at 1.0 V to 1.7 ns at 1.6 V at tt. Each read node is now reset to vss and
+   sits on a 1 pF shift cap whose far plate rises to vdda after the reset opens; the latch
+   delay is a 52 fF node emptied by a 4 um long lvt nfet. A copy of the bench's cases with
+   the holds, tops, shifts and resets saved showed two further faults, each mended:
+
+   * With the top switch opening one gate after the reset, the shift lifted the floating
+     top plate with it (0.3 to 1.15 V at 1.0 V), so the top had 0.85 V to return at the
+     strobe. Each top switch now stays closed until a delayed copy of its sample falls.
+   * In a vout sample the shift rose while top_b passed from the vout switch to the
+     vrect switch, and top_b rose to 2.68 V with vrect at 1.9 V and vdda at 1.0 V. The
+     shift now rises three gates after the reset opens, and its driver is 16 um wide so
+     that it still settles within a few ns at ss and 0 C.
+
+   With the new sampler the supply cases are judged right at all three corners and the
+   top plates are within 4 mV of vrect when the latch clock starts to rise. The shift
+   caps draw about 0.7 pC from vdda for each hold sample at 1.2 V (vdda ledger).
+
+The vout window case 60 mV below a 1.9 V vrect
+   Judged inside the 50 mV window at tt, ss_cold and ff_hot, by the earlier sampler (in
+   the extended bench) and by the present one. The hold's step reaches the StrongARM
+   scaled by a third, so the 10 mV beyond the window is about 3 mV there. This is open.
 
 Whole receiver
 --------------

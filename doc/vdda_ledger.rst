@@ -69,8 +69,11 @@ Charges over the worst climb
 One bank unit's switch takes 0.156 pC to reach 1.1 V (a transient of one unit at tt). Over
 every sequence of trial outcomes of the climb, the largest total charge for closing bits is
 20.1 pC, for the codes 16, 24, 8, 20, 12, 18, 14, 17, 15 and back to 16, with at most 3.1 pC
-in one step (code 8 to code 20). The first edge closes code 16 (2.5 pC). The sampler's strobes
-take about 0.1 pC each, 30 strobes over a search. The start-up capacitance is removed at the
+in one step (code 8 to code 20). The first edge closes code 16 (2.5 pC). The sampler takes
+about 0.7 pC for each hold sample at 1.2 V, almost all of it to lift a hold's 1 pF shift cap
+(the charge of one sample and one strobe from a transient of the sampler at tt), so 6 pC for
+the settle sample and eight trials and 14 pC for ten connect cycles, which sample both
+holds. The start-up capacitance is removed at the
 first edge with charge from vboot, not vdda: 7.0 pC in 49 ns, which takes vboot from 0.97 to
 0.76 V (boot_clamp bench at tt). The rectifier's kick plates take about 7 pC from vdda while vdda
 rises, before the release (an estimate from the kick's 9.4 pF of plates charged to about 0.75 V), so
@@ -82,10 +85,10 @@ Hold inequality
 The hold C must satisfy (h - 50 mV) C >= Q(first edge to ready) - Q(sources), where h is the
 margin from vdda at the first edge to run's lower threshold. Over the worst climb the
 charges are 20.1 pC for the bank's gates, 44 pC for the logic's estimate (5.7 uA for
-7.75 us), 3 pC for the strobes and 3.4 pC for the steady loads, 71 pC in all. With the 40 kohm
+7.75 us), 20 pC for the sampler and 3.4 pC for the steady loads, 88 pC in all. With the 40 kohm
 calibration load vrect sits near 1.0 V at tt, below vdda, so the feed delivers nothing
 during the search and the start-up rectifier delivers nothing at 1.0 V. The 20 pF hold would
-need h of 3.6 V, so the inequality fails by a factor of more than ten.
+need h of 4.5 V, so the inequality fails by a factor of more than ten.
 
 Two changes would close it, and neither is built yet. A lighter calibration load keeps vrect
 about 0.1 V above vdda, so that the feed carries the logic's steady current (it gives 8 uA

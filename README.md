@@ -31,7 +31,7 @@ drawn and the model is not built, so no figure comes from an extracted layout or
 The bank, drivers and power switch figures come from the clean-clone run of `.ci/run`
 on commit abf1106 (`signoff run` of every configuration, corners tt, ss_cold and ff_hot), and
 those benches and blocks are unchanged since. The reset, limiter, rectifier, start-up
-rectifier and the sampler's bench changed after that run, so their figures and the receiver's come from `signoff sim`
+rectifier and sampler changed after that run, so their figures and the receiver's come from `signoff sim`
 runs of this commit's benches at each corner. Open rows and their reasons are in
 signoff/pending.
 
@@ -42,7 +42,7 @@ signoff/pending.
 | rail_current, efficiency | at most 4 uA, at least 22% | not reached | not reached | not reached | open |
 | startup_release, startup_release_time | 0.70 to 0.90 V, at most 1.5 us | 0.846 V at 2.60 us | no release (vdda at most 0.675 V) | 0.818 V at 2.08 us | open |
 | highest vrect in the first 4 us | | 1.06 V | 0.023 V | 0.915 V | |
-| overdrive | at most 1.95 V | 1.47 | no ready | 1.43 | open at ss_cold |
+| overdrive | at most 1.95 V | 1.70 | no ready | 1.56 | open at ss_cold |
 
 Without a release and run within 4 us the startup bench stops there and prints failing
 values for every later figure, with the reason in its log. At tt and ff_hot the start-up
@@ -54,7 +54,7 @@ time: at the cold tuning vrect idles near 1.02 V with the tank at 0.32 V differe
 neither the feed nor the start-up pump lifts vdda to run (Design review, DR35).
 
 At 13 dB above the nominal source the receiver completes its cold start and connects the
-chip at tt (ready at 7.25 us, rail at most 1.47 V) and ff_hot (5.50 us, 1.43 V). At ss_cold
+chip at tt and 25 C (ready at 5.75 us, rail at most 1.70 V) and ff_hot (5.75 us, 1.56 V). At ss_cold
 ready never rises, so the bench prints a failing value. vrect peaks at 2.05, 2.09 and 1.45 V
 (tt, ss_cold, ff_hot) before the limiter's shunt turns on.
 
@@ -87,10 +87,10 @@ The plan's block budgets are held as rows of the project's own:
 | limiter_clamp (1 mA) | at most 1.90 V | 1.820 | 1.773 | 1.706 | met |
 | limiter_leakage (1.3 V) | at most 50 nA | 1.3 | 0.34 | 6.1 | met |
 | limiter_stability (locked) | at least 45 deg | 96.7 | 106.0 | 94.2 | met |
-| sampler_errors | 0 | 1 | 1 | 2 | open |
-| sampler_decision | at most 20 ns | 9.8 | 24.9 | 4.2 | open at ss_cold |
-| sampler_supply | 0 | 2 | 5 | 4 | open |
-| sampler_settle | at most 4 mV | 69 | 91 | 65 | open |
+| sampler_errors | 0 | 1 | 1 | 1 | open |
+| sampler_decision | at most 20 ns | 17.5 | 28.9 | 10.8 | open at ss_cold |
+| sampler_supply | 0 | 0 | 0 | 0 | met |
+| sampler_settle | at most 4 mV | 2.0 | 1.5 | 2.2 | met |
 | rectifier_stage_conducts (0.4 V) | at most 3000 ohm | 1758 | 2629 | 1183 | met |
 | rectifier_start (locked) | at most 2.0 us | 1.80 | 2.27 | 1.73 | open at ss_cold |
 | rectifier_efficiency (locked at 22% in the rectifier's own configuration) | at least 30% | 41.5 | 42.2 | 29.1 | open at ff_hot |
@@ -155,7 +155,7 @@ failed stands in signoff/pending, which `make check` prints.
 | boot | circuit/boot.spice | start-up capacitance removed by startup_off, ten-stage native pump whose drive switches follow vboot and are cut by off, hold clamp and one-way boot switch |
 | limiter | circuit/limiter.spice | shunt NMOS on vaux switched by a comparator between a long lvt diode stack and a pfet divider of vaux; vdda is not used, so the clamp does not move when the supply switch joins vdda to vaux |
 | por | circuit/por.spice | a pfet_01v8 in weak inversion at vdda against a copy of an lvt triple held at its dc ratios by MIM dividers, with switched hysteresis and six inverters to por_n; run from an lvt pair against its own triple with a starved inverter, held low while the reset is asserted |
-| sampler | circuit/sampler.spice | two 0.5 pF holds, StrongARM latch and SR latch |
+| sampler | circuit/sampler.spice | two 0.5 pF holds whose read nodes are reset to vss and lifted by 1 pF shift caps, bootstrapped top switches, StrongARM latch with a delayed clock, SR latch |
 | power_switch | circuit/power_switch.spice | soft and strong switches, supply switch, the one-way current-limited feed from vaux into vdda, calibration load |
 | drivers | circuit/drivers.spice | bank gate drivers and level shifters for the switches on vrect |
 | okatune | circuit/okatune.spice | top level with the 10 pF storage and the 20 pF vdda hold |
@@ -190,7 +190,7 @@ rectifier, limiter, reset, sampler, drivers or power switch.
 | The calibration load is 40 kohm during the search, and the connect window is 50 mV, not 150 mV | a lighter load and the wider window are not built yet (doc/vdda_ledger.rst, doc/failures.rst) |
 | The bank's fixed part is 3.77 pF, below the plan's 5.1 to 6.3 pF | the start-up capacitance's residual of 2.7 pF stays across the tank |
 | The receiver benches step at 40 ps, 25 points a carrier period, against the plan's 50 | at 50 points a whole-receiver run takes about twice as long |
-| 411 MOS devices in the receiver against 220 | the rectifier's bias network, the sampler's bootstrapped switches and the skewed bank drivers; not reduced yet |
+| 445 MOS devices in the receiver against 220 | the sampler's bootstrapped switches and its reset, shift and delay control, the rectifier's bias network and the skewed bank drivers; not reduced yet |
 
 ## Documents
 
