@@ -579,8 +579,8 @@ Under overdrive at tt the climb wanders to a far code
    comparator still judged those trials above the best, so the code moved to 27. Connect
    then began with vrect at 0.75 V, vdda fell to 0.85 V, run fell at 5.75 us and returned
    the search to its cold state, and run never rose again (vdda 0.87 V, vrect 0.85 V to
-   12 us). The sampler is not shown to judge a hold taken well above vdda after vdda has
-   fallen. This is open.
+   12 us). The cause was the sampler's (Sampler, Holds kept vrect against vdda); with the
+   present sampler the same bench connects at tt at 5.75 us.
 
 The second reset released at once at ss_cold in the receiver
    On the start-up rectifier's fast first ramp the reset released 54 ns after the

@@ -40,13 +40,13 @@ signoff/pending.
 | main_function_typical, main_function | at least 0.9 V | no rail | no rail | no rail | open |
 | startup_time | at most 12 us | no ready | no ready | no ready | open |
 | rail_current, efficiency | at most 4 uA, at least 22% | not reached | not reached | not reached | open |
-| startup_release, startup_release_time | 0.70 to 0.90 V, at most 1.5 us | 0.846 V at 2.60 us | no release (vdda at most 0.675 V) | 0.818 V at 2.08 us | open |
+| startup_release, startup_release_time | 0.70 to 0.90 V, at most 1.5 us | 0.847 V at 2.63 us | no release (vdda at most 0.675 V) | 0.818 V at 2.09 us | open |
 | highest vrect in the first 4 us | | 1.06 V | 0.023 V | 0.915 V | |
 | overdrive | at most 1.95 V | 1.70 | no ready | 1.56 | open at ss_cold |
 
 Without a release and run within 4 us the startup bench stops there and prints failing
 values for every later figure, with the reason in its log. At tt and ff_hot the start-up
-rectifier brings the reset to its release (2.60 and 2.08 us) and the main rectifier starts
+rectifier brings the reset to its release (2.63 and 2.09 us) and the main rectifier starts
 (vrect reaches 1.06 and 0.92 V within 4 us), but vdda stops at 1.04 and 1.03 V, below run's
 rise. At ss_cold vdda stops at 0.675 V before the release. A diagnostic copy with the main rectifier's
 bias pin on an ideal 0.9 V rail had shown the obstacle that remains once the blocks start in
