@@ -53,7 +53,8 @@ xhold_b hold_b top_b sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 * each read node also sits on a shift cap whose far plate is at vss while the read node resets
 * and at vdda after, so both read nodes rest near two thirds of vdda, in the strongarm's input
 * range, and any later change of vdda moves both equally
-* 1.0 pF, two thirds of a hold and a shift; the hold's vrect step reaches the strongarm scaled by a third
+* 1.0 pF: with the 0.5 pF hold the read node rests near two thirds of vdda, and a step of vrect
+* on the top plate reaches it scaled by about a third
 xshift_a hold_a shift_a sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 * 1.0 pF
 xshift_b hold_b shift_b sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
@@ -156,7 +157,7 @@ xlate_vb_n vout_late vout_on vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 a
 * precharged node emptied by a long lvt nfet, whose current grows with vdda as the switches' and
 * shift drivers' conductance does, so it follows their settling over the search's vdda range
 xdel1_p delay_1 strobe vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-* 4 um long, empties delay_1 to half of vdda in about 15 ns at 1.0 V and 5.5 ns at 1.8 V at tt
+* 4 um long; the latch clock starts to rise 16 ns after strobe at 1.0 V and 5.2 ns at 1.8 V at tt (sampler bench)
 xdel1_n delay_1 strobe vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * 52 fF
 xdel_cap delay_1 vss sky130_fd_pr__cap_mim_m3_1 w=5.1 l=5.1
