@@ -338,3 +338,9 @@ the plan's, so it is kept here with its numbers until the plan is changed and re
      - serious
      - Read nodes reset to vss on shift caps; latch delay follows the switches over vdda.
      - sampler bench (sampler_supply, sampler_settle): met.
+   * - DR38
+     - With no carrier and the rail at 1.40 to 1.45 V, the rectifier's start kick sits half
+       on and the blocks draw 41 to 58 uA from vaux, against 4 uA.
+     - serious
+     - None yet: the kick's trip node needs a path to vss once the kick has fired.
+     - hand run at tt, 25 C (README, Results): open (rail_current).

@@ -44,14 +44,28 @@ signoff/pending.
 | highest vrect in the first 4 us | | 1.06 V | 0.023 V | 0.915 V | |
 | overdrive | at most 1.95 V | 1.70 | no ready | 1.56 | open at ss_cold |
 
-Without a release and run within 4 us the startup bench stops there and prints failing
-values for every later figure, with the reason in its log. At tt and ff_hot the start-up
-rectifier brings the reset to its release (2.63 and 2.09 us) and the main rectifier starts
-(vrect reaches 1.06 and 0.92 V within 4 us), but vdda stops at 1.04 and 1.03 V, below run's
-rise. At ss_cold vdda stops at 0.675 V before the release. A diagnostic copy with the main rectifier's
-bias pin on an ideal 0.9 V rail had shown the obstacle that remains once the blocks start in
-time: at the cold tuning vrect idles near 1.02 V with the tank at 0.32 V differential, and
-neither the feed nor the start-up pump lifts vdda to run (Design review, DR35).
+Without a release and run within 4 us the startup bench stops there and prints failing values
+for every later figure, with the reason in its log. At tt and ff_hot the start-up rectifier
+brings the reset to its release (2.63 and 2.09 us) and the main rectifier starts (vrect reaches
+1.06 and 0.92 V within 4 us), but vdda stops at 1.04 and 1.03 V, below run's rise. At ss_cold
+vdda stops at 0.675 V before the release. A diagnostic copy with the main rectifier's bias pin
+on an ideal 0.9 V rail had shown the obstacle that remains once the blocks start in time: at
+the cold tuning vrect idles near 1.02 V with the tank at 0.32 V differential, and neither the
+feed nor the start-up pump lifts vdda to run (Design review, DR35). At 70 C on typical and slow
+silicon run never rises (the reset's own configuration below), so the search never starts and
+the chip is never connected at any source level. In a hand run of the overdrive bench on the
+schematic at tt and 70 C (source 13 dB above nominal, 100 kohm on vout), run was high only for
+23 ns at the release, ready never rose and vout stayed below 11 mV for 12 us, with vdda at 1.35
+to 1.43 V.
+
+The rail-current row is missed by the built blocks already, before any corner reaches ready. In
+a hand run at tt and 25 C of this commit's schematic blocks, with the search's outputs held as
+after ready (code 16, soft, load and supply switches on, start-up off), no carrier, the rail on
+vrect and vaux stepped through 1.0, 1.2, 1.3, 1.4, 1.45 and 1.53 V for 10 us each and 40 kohm
+on vout, the macro's own current from vaux at the end of each step was 0.17, 1.2, 3.3, 40.9,
+57.7 and 22.6 uA. At 1.40 and 1.45 V the rectifier's vdda pin draws 39.0 and 52.7 uA of it,
+with the start kick half on (Design failures, Main rectifier); at 1.53 V the reset draws 12.2
+uA and the rectifier's vdda pin 10.4 uA, still falling when the run ends.
 
 At 13 dB above the nominal source the receiver completes its cold start and connects the
 chip at tt and 25 C (ready at 5.75 us, rail at most 1.70 V) and ff_hot (5.75 us, 1.56 V). At ss_cold
@@ -69,7 +83,7 @@ The plan's block budgets are held as rows of the project's own:
 | por_reassert | at least 80 mV | no re-assert | no re-assert | 188 | open |
 | run_rise | 1.00 to 1.20 V | 1.171 | 1.321 | 1.135 | open at ss_cold |
 | run_fall | at least 0.95 V | 1.037 | 1.242 | 1.027 | met |
-| por_current | at most 100 nA | 93.5 | | | met |
+| por_current (vdda 1.0 V) | at most 100 nA | 93.5 | | | met |
 | bank_unit_q, large signal | at least 30 | 49.3, 48.0 | 41.2, 40.0 | 55.5, 54.2 | met |
 | bank_off_ratio, large signal | at most 0.30 | 0.152, 0.168 | 0.153, 0.160 | 0.144, 0.176 | met |
 | bank_range_low, bank_range_high | 10.88 pF, 12.77 pF | | 9.02 | 13.49 | met |
@@ -96,6 +110,10 @@ The plan's block budgets are held as rows of the project's own:
 | rectifier_efficiency (locked at 22% in the rectifier's own configuration) | at least 30% | 41.5 | 42.2 | 29.1 | open at ff_hot |
 | rectifier_rail | at least 0.93 V | 1.030 | 0.838 | 0.948 | open at ss_cold |
 | logic_bench, logic_reset (locked) | 0 failures, 0 unknown outputs | 0, 0 | | | met (400 cases) |
+
+The reset's 93.5 nA is its current at a steady vdda of 1.0 V. Above that it rises steeply: in a
+hand run of the reset's schematic alone at tt and 25 C with vdda held at each level, 0.92 uA at
+1.2 V and 14.1 uA at 1.53 V.
 
 The reset also has a configuration of its own, signoff/reset.toml, which runs its bench at
 typical silicon at 0 C and 70 C, slow silicon at 70 C and fast silicon at 0 C. Its rows
