@@ -26,14 +26,12 @@ then connected and the search's clock stopped.
 ## Results
 
 The receiver does not yet complete a cold start at the nominal source, so its main rows are
-open. Every block is a schematic with junction areas and estimated wire loads; nothing is
-drawn and the model is not built, so no figure comes from an extracted layout or the model.
-The bank, drivers and power switch figures come from the clean-clone run of `.ci/run`
-on commit abf1106 (`signoff run` of every configuration, corners tt, ss_cold and ff_hot), and
-those benches and blocks are unchanged since. The reset, limiter, rectifier, start-up
-rectifier and sampler changed after that run, so their figures and the receiver's come from `signoff sim`
-runs of this commit's benches at each corner. Open rows and their reasons are in
-signoff/pending.
+open. Every block is a schematic with junction areas and estimated wire loads; nothing is drawn
+and the model is not built, so no figure comes from an extracted layout or the model. The
+figures in the tables below come from the clean-clone run of `.ci/run` on commit 0c482b6
+(`signoff run` of every configuration, corners tt, ss_cold and ff_hot, and the reset's own
+corners), whose circuits and benches are those of this commit. Open rows and their reasons are
+in signoff/pending.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -41,7 +39,7 @@ signoff/pending.
 | startup_time | at most 12 us | no ready | no ready | no ready | open |
 | rail_current, efficiency | at most 4 uA, at least 22% | not reached | not reached | not reached | open |
 | startup_release, startup_release_time | 0.70 to 0.90 V, at most 1.5 us | 0.847 V at 2.63 us | no release (vdda at most 0.675 V) | 0.818 V at 2.09 us | open |
-| highest vrect in the first 4 us | | 1.06 V | 0.023 V | 0.915 V | |
+| highest vrect in the first 4 us | | 1.06 V | 0.025 V | 0.915 V | |
 | overdrive | at most 1.95 V | 1.70 | no ready | 1.56 | open at ss_cold |
 
 Without a release and run within 4 us the startup bench stops there and prints failing values
@@ -136,14 +134,15 @@ fault applied releases at 0.665 V at tt (reset bench, `signoff sim`), below the 
 The bank's coverage with a 3.3 pF stand-in for the rest of the tank is 21.0%, 28.0% and
 12.9% at tt, ss_cold and ff_hot, against 8%.
 
-The clean-clone run of `.ci/run` with an empty HOME on commit c815780, whose circuits, benches
-and configurations are those of this commit (later commits change only documents), took
-37 minutes 58 seconds on 8 cores and 205 CPU minutes (user and system time), against the
-budgets of 30 minutes and 160 CPU minutes. It ended SIGNOFF OPEN on every configuration, with
-both planted faults caught. Its receiver runs are short only because no corner reaches run:
-every startup run stops at 4 us, and a startup run that goes on to ready and efficiency would
-take over an hour. On a 2-core machine the run would take about 105 minutes. This is listed
-(cpu_budget).
+The clean-clone run of `.ci/run` with an empty HOME on commit 0c482b6, whose circuits, benches
+and configurations are those of this commit (later commits change only documents), took 1 hour
+42 minutes 35 seconds on 8 cores and 586 CPU minutes (user and system time), against the
+budgets of 30 minutes and 160 CPU minutes and CI's limit of 120 minutes. It ended SIGNOFF OPEN
+on every configuration, with both planted faults caught. The three overdrive runs, each 12 us
+of the whole receiver, took about 75 to 95 CPU minutes each and set the wall time. The startup
+runs are short only because no corner reaches run: every one stops at 4 us, and a startup run
+that goes on to ready and efficiency would take over an hour. On a 2-core machine the run would
+take about five hours, beyond CI's limit. This is listed (cpu_budget).
 
 ## Commands
 
