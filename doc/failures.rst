@@ -249,16 +249,16 @@ The bias still moves with vdda
    gate resistors are still driven from vdda. This is open.
 
 The start kick's trip node climbs with each step of vdda
-   With no carrier and the rail stepped from 1.0 to 1.53 V, 10 us a step (a hand run of the
-   receiver's blocks with the search's outputs held as after ready, tt, 25 C), the
+   With no carrier and the rail stepped from 1.0 to 1.53 V, 10 us a step (a hand run of
+   the receiver's blocks with the search's outputs held as after ready, tt, 25 C), the
    rectifier's vdda pin drew 0.9 uA at a 1.30 V rail, 39.0 uA at 1.40 V and 52.7 uA at
    1.45 V. The node x that tracks vdda through its MIM is discharged only while the kick
-   node is high, so each rise of vdda lifts it: 0.28 V at vdda 1.0 V, 0.58 V at 1.3 V. From
-   the step to 1.4 V on, the kick rose only part-way (to 0.52, 0.60 and 0.87 V) and x came
-   down only to 0.55, 0.54 and 0.44 V. At the 1.40 V rail (vdda 1.35 V) trip sat at 1.0 V
-   and arm and vn1 at 0.58 and 0.52 V: the kick's first inverters stayed half on. At 1.53 V trip was high again
-   and the current was 10.4 uA and falling. Not changed yet: x needs a path to vss once the
-   kick has fired. This is open (rail_current).
+   node is high, so each rise of vdda lifts it: 0.28 V at vdda 1.0 V, 0.58 V at 1.3 V.
+   From the step to 1.4 V on, the kick rose only part-way (to 0.52, 0.60 and 0.87 V) and x
+   came down only to 0.55, 0.54 and 0.44 V. At the 1.40 V rail (vdda 1.35 V) trip sat at
+   1.0 V and arm and vn1 at 0.58 and 0.52 V: the kick's first inverters stayed half on. At
+   1.53 V trip was high again and the current was 10.4 uA and falling. Not changed yet: x
+   needs a path to vss once the kick has fired. This is open (rail_current).
 
 Drivers and switches
 --------------------
